@@ -32,31 +32,15 @@ vadjin  adjin   0 0.4
 vcorr1  corr1_d 0 {vdd}
 rcorr1  corr1_d corr1 1k
 
+* DC trim
+.include trim_op1.inc
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* DC trim
-* Bisection on adjin for V(inp) = V(fb), as the hold leaves it. A rise of adjin
-* lowers V(inp) - V(fb) in closed loop.
-set low = 0.15
-set high = 0.65
-repeat 24
-  let middle = ($low + $high) / 2
-  set trim = "$&middle"
-  alter vadjin dc = $trim
-  op
-  if v(inp) - v(fb) > 0
-    set low = $trim
-  else
-    set high = $trim
-  end
-  destroy
-end
-alter vadjin dc = $trim
 op
 let residual_uv = (v(inp) - v(fb)) * 1e6
-echo "trim_adjin_v = $trim"
 echo "trim_residual_uv = $&residual_uv"
 echo "out_v = $&v(out)"
 destroy

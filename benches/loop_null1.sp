@@ -48,33 +48,16 @@ vtrim2  trim2 0 0.4
 vinj adjin out2 dc 0 ac 1
 iinj 0 out2 dc 0 ac 0
 
+* DC trim of OP2
+.include trim_op2.inc
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* DC trim of OP2: bisection for the hold level that OP2 itself returns.
-* The search state lives in variables because each op starts a new plot.
+* correct OP1 step
 op
 set supply = "$&v(vdd)"
-destroy
-set low = 0.15
-set high = 0.65
-repeat 24
-  let middle = ($low + $high) / 2
-  set trim = "$&middle"
-  alter vtrim2 dc = $trim
-  op
-  if v(out2) > $trim
-    set low = $trim
-  else
-    set high = $trim
-  end
-  destroy
-end
-echo "trim_hold2_v = $trim"
-
-* correct OP1 step
-alter vtrim2 dc = $trim
 alter vshort2 dc = 0
 alter vsense1 dc = $supply
 op
