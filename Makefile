@@ -5,7 +5,7 @@ CONFIG  ?= signoff/stayzero.toml
 BENCH   ?= system
 PYTHON  ?= python3
 
-.PHONY: all sim test signoff typical slow fast mismatch fbnet pending clean
+.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet pending clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ fast: all
 	signoff sim $(CONFIG) $(BENCH) --corner ff_hot
 mismatch: all
 	signoff sim $(CONFIG) $(BENCH) --corner tt --samples 10
+
+# block benches at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) tools/crossings.py doc/crossings.rst
 
 fbnet:
 	$(PYTHON) tools/gen_fbnet.py ip/fbnet.spice

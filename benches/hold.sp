@@ -9,22 +9,56 @@
 .include ../ip/fbnet.spice
 .include ../ip/insw.spice
 .include ../ip/op2.spice
-.include ../ip/stayzero.spice
 
 .param vin=0.005
-.param vstep=0
-.param dvt_op1=0 dvt_op2=0
+.param vstep=0 tstep=46.5u
+.param vos1=0 dvt_op2=0
+.param rail=0
+.param window=47u
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 
-* supply and shunt, with an optional load step 0.5 us before corr1 opens
+* supply and shunt, with an optional load step at tstep
 vsupply vdd 0 {vdd}
-vshunt  shunt 0 pwl(0 {vin} 46.5u {vin} 46.501u {vin+vstep})
+vshunt  shunt 0 pwl(0 {vin} {tstep} {vin} {tstep+1n} {vin+vstep})
 rsource shunt inp 100
 csource inp 0 1p
 
-* device under test, loaded by the next stage
-xdut inp 0 out short2 null2 sense1 corr1 vdd 0 stayzero
-cload out 0 10p
+*------------------------------------------------------------------------------
+* Device under test, wired as in stayzero
+*------------------------------------------------------------------------------
+
+* The offset case of OP1 is a source in series with its non-inverting input,
+* because the extracted core's devices are renumbered and cannot be altered by
+* name. OP2 and the input selector still see the shunt node itself.
+vos1 core_inp inp {vos1}
+
+xbias  ib1 ib2 vref vdd 0 bias
+xcore  core_inp fb out out2 vref corr1 ib1 vdd 0 az_core
+xfb    out fb 0 0 fbnet
+xsel   inp fb inm short2 sense1 vdd 0 insw
+xop2   inp inm out2 hold2p hold2n ib2 vdd 0 op2
+xhold2 out2 vref null2 hold2p hold2n vdd 0 hold
+cload  out 0 10p
+
+* estimated wire loads between blocks, as in stayzero
+cw_inp    inp    0 20f
+cw_out    out    0 10f
+cw_fb     fb     0 20f
+cw_out2   out2   0 30f
+cw_vref   vref   0 40f
+cw_inm    inm    0 10f
+cw_ib1    ib1    0 15f
+cw_ib2    ib2    0 15f
+cw_hold2p hold2p 0 8f
+cw_hold2n hold2n 0 8f
+
+* For the rail cases OP2's output is pulled towards one rail over the measured
+* hold interval, harder than its 10 uA output stage can resist.
+iforce 0 out2 pwl(0 0 47.1u 0 47.2u {rail*40u} 74u {rail*40u} 74.1u 0)
+
+*------------------------------------------------------------------------------
+* Controls
+*------------------------------------------------------------------------------
 
 * Controls start in the null OP2 step, so the operating point is OP2's DC trim.
 * OP1's hold has no DC path there, so one real correct step trims it before
@@ -42,34 +76,32 @@ rnull2  null2_d  null2  1k
 rsense1 sense1_d sense1 1k
 rcorr1  corr1_d  corr1  1k
 
-* threshold shifts of one input device, for the offset cases
-vdvt1 dvt1 0 {dvt_op1}
-vdvt2 dvt2 0 {dvt_op2}
+* measured window, from corr1 opening or later to the next correct step
+.csparam window_start={window}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* The shifts reach the devices through alter, because .param cannot set an
-* instance parameter inside the kit's subcircuits. Each is added to the
+* The OP2 case reaches its device through alter, because .param cannot set an
+* instance parameter inside the kit's subcircuits. The shift is added to the
 * device's own delvto, which already holds its corner and mismatch.
-let shift1 = @vdvt1[dc]
 let shift2 = @vdvt2[dc]
-let shifted1 = @m.xdut.xcore.xop1.xinp.msky130_fd_pr__pfet_01v8[delvto] + shift1
-let shifted2 = @m.xdut.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] + shift2
-if shift1 <> 0
-  alter @m.xdut.xcore.xop1.xinp.msky130_fd_pr__pfet_01v8[delvto] = $&shifted1
-end
 if shift2 <> 0
-  alter @m.xdut.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
+  let shifted2 = @m.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] + shift2
+  alter @m.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
 end
 
-save v(inp) v(xdut.fb)
+save v(inp) v(fb)
 tran 5n 74.2u
-let verr = v(inp) - v(xdut.fb)
+let verr = v(inp) - v(fb)
 wrdata hold.dat verr
-echo "hold_start 47e-6" > window.txt
-echo "hold_stop 74e-6" >> window.txt
+let window_stop = window_start + floor((74.05e-6 - window_start) / 1e-6) * 1e-6
+echo "hold_start $&window_start" > window.txt
+echo "hold_stop $&window_stop" >> window.txt
 echo "period 1e-6" >> window.txt
 .endc
+
+* OP2 threshold shift, read by the control block
+vdvt2 dvt2 0 {dvt_op2}
 .end
