@@ -1,13 +1,15 @@
 # -----------------------------------------------------------------------------
 # Makefile  build, simulate and sign off the shunt amplifier
 # -----------------------------------------------------------------------------
-CONFIG  ?= signoff/stayzero.toml
-BENCH   ?= system
-PYTHON  ?= python3
+CONFIG     ?= signoff/stayzero.toml
+BENCH      ?= system
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet pending clean
+.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png pending clean
 
-all: cosim
+all: cosim layout
 
 include mk/sequencer.mk
 
@@ -37,6 +39,24 @@ crossings: all
 
 fbnet:
 	$(PYTHON) tools/gen_fbnet.py ip/fbnet.spice
+
+# drawn core
+layout: build/layout/az_core.gds
+
+build/layout/hold.gds: build/layout/az_core.gds
+
+# Cells saved by an earlier run would be loaded and drawn over, so they go
+# first. Magic reads stdin on a script error, hence /dev/null.
+build/layout/az_core.gds: layout/az_core.tcl layout/op1.tcl layout/hold.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/az_core.tcl \
+	    < /dev/null > magic.log 2>&1 || (tail -20 magic.log; false)
+	test -s $@ || (tail -20 build/layout/magic.log; false)
+	test -s build/layout/hold.gds || (tail -20 build/layout/magic.log; false)
+
+layout_png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/az_core.gds doc/az_core_layout.png 1200
 
 pending:
 	@cat signoff/pending

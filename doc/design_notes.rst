@@ -2,9 +2,10 @@
 stayzero design notes
 ======================
 
-Each failure met while the first cut was designed is kept here with its cause
-and its fix. Block figures are from scratch decks of each block at the corner
-named, run on the schematic.
+Each failure met while the design was made is kept here with its cause and its
+fix. The figures of sections 1 to 4 are from scratch decks of each block at the
+corner named, run on the schematic. Sections 5 to 7 name the run of each
+figure.
 
 1 OP1
 =====
@@ -175,3 +176,133 @@ schematic. This is not fixed in the first cut. The fix keeps the previous
 correction on a second hold and accepts a new one only when OP1's input error
 stayed small late in the correct step, which changes the architecture, so the
 row is listed in ``signoff/pending``.
+
+5.5 Collapsed loop in the planted OP2 fault
+-------------------------------------------
+
+With OP2's larger Miller capacitor, the planted fault that wires OP2's adjust
+pair with OP1's sense latches OP2 so hard at tt that the null OP2 loop keeps a
+gain of about 5e-15 at DC, whose sign is set by rounding. The loop measurement
+took it as a loop of the right sense below unity and raised an error, so the
+faults check saw an error and no failing row. A loop whose gain never reaches
+unity cannot null, whatever its sign at DC, so its margin is now reported as
+-180 degrees (``tools/measure.py``, with a test of such a collapsed loop).
+
+6 Margins at corners and crossings
+==================================
+
+The first cut met every row that it built at tt, ss_cold and ff_hot, with
+little room. The changes below were made on the schematic. The figures after
+each change are from ``signoff sim signoff/stayzero.toml BENCH --corner C
+--schematic`` at the three corners, from ``make crossings`` (``doc/crossings.rst``)
+at the six crossings, and, where marked, from the same benches on the extracted
+core (section 7).
+
+6.1 Correct OP1 loop at ff, 125 C
+---------------------------------
+
+The correct OP1 loop had 51.6 degrees at ff_hot and 51.5 degrees at ff, 125 C,
+1.7 V. OP2 (Miller capacitor 0.94 pF, GBW 8.5 MHz) put the loop's crossover
+near 450 kHz, where the closed-loop pole of OP1 at gain 20 already adds its lag.
+OP2's Miller capacitor is now 1.43 pF (GBW 5.6 MHz), which brings the crossover
+to 270 to 390 kHz. OP2's adjust degeneration went from 130 to 60 kohm (adjust gm
+about 1/14 of the input pair instead of 1/18), so that the null OP2 loop, whose
+gain is set by the same capacitor, keeps its speed. The correct OP1 loop now has
+60.5 degrees at ff_hot and at least 60.5 degrees at every crossing, and the null
+OP2 loop at least 80.4 degrees.
+
+6.2 Signal loop at ss, -40 C with poly and MIM low
+--------------------------------------------------
+
+The signal loop had 53.6 degrees at ss, -40 C, 1.7 V with poly and MIM low at
+70 mV, where the driver of OP1 also feeds 7 uA into the divider at 1.4 V out.
+OP1's output load went from 25 to 28 uA (28 fingers), which keeps the driver's
+gm up at that output, and its Miller capacitor from 0.37 to 0.40 pF (GBW 22 MHz
+at tt). The loop now has 58.5 degrees at that crossing, at least 63.2 degrees at the
+three corners on the schematic and 61.7 degrees on the extracted core.
+
+6.3 OP1's adjust range at ss_cold
+---------------------------------
+
+With 160 kohm of adjust degeneration the adjust range at ss_cold was about
++-10.5 mV against the +-13 mV planned, and the hold case with OP1 and OP2
+offsets 9 mV apart left -35.4 uV there. The degeneration is now 130 kohm (adjust
+gm about 1/16 of the input pair at tt). ``tests/test_headroom.py``
+(``test_op1_adjust_range``, operating point at ss, -40 C, 1.7 V, shunt at
+35 mV) gives +15.7 and -15.7 mV of input error with holdp 0.25 V below and
+above vref, and the case now leaves 7.9 uV at ss_cold. A first reading of the
+range with the shunt at 5 mV showed only +4.9 mV on one side: the output had
+reached ground, not the end of the adjust range, so the test sets the shunt to
+35 mV.
+
+6.4 OP2's gain at its output extremes
+-------------------------------------
+
+The same 9 mV case at ff, 125 C, 1.7 V left -41.2 uV, because OP2's gain fell
+to about 62 dB with its output near a rail (10 uA into a 32/4 second-stage
+device). The second stage now carries 12 uA into a 48/4 device, and the case
+(project row ``hold_diff_9mv_low``) leaves -20.1 uV. The supply current at tt
+rose from 61.2 to 66.1 uA, within the 75 uA budget (system, tt, 5 mV).
+The thinnest margin left is at the crossing ss, 125 C, 1.7 V, where the case
+leaves 43.8 uV and a 9 mV shift on one OP2 input device 36.5 uV, against the
+50 uV limit (``make crossings``).
+
+6.5 Edge right after the correct step
+-------------------------------------
+
+The project row ``edge_after_correct`` (a 5 to 70 mV edge 0.1 us after corr1
+opens, offset from 3 us after the edge) gives 43.1 uV at ff_hot on the
+schematic, and the same case gives 131.7 uV at tt, 145.1 uV at ss_cold and 62
+to 169 uV at the crossings. A
+rerun at tt that also saved the hold nodes shows that the hold difference moves
+by 7 uV at the edge (0.4 uV at the input), while V(inp) - V(inn) steps from -0.3
+to 94.9 uV and stays there: 1.3 V of output step over OP1's loop gain at 1.4 V
+out (about 82.7 dB at tt). This is OP1's gain error, which the next correct
+step takes out, and not coupling into the hold. Most of OP1's second-stage
+load is the 200 kohm divider, so more gain needs a first stage of higher gain,
+which is not built. The row is judged at ff_hot as planned, and the other
+corners are listed in ``signoff/pending``.
+
+7 Drawn core
+============
+
+7.1 Ideal wire loads refused by LVS
+-----------------------------------
+
+The schematics of op1, az_core and hold carried estimated wire loads as ideal
+capacitors, and ``signoff run signoff/az_core.toml`` failed LVS on them
+although the extraction matched. The drawn cells now carry no wire loads in
+their schematics: every bench that holds az_core or hold simulates their
+extraction, and the hold network is drawn on its own too
+(``build/layout/hold.gds``), so that OP2's hold is simulated as drawn. The
+estimated loads between blocks stay in the benches and in ``ip/stayzero.spice``.
+
+7.2 Device names in the extraction
+----------------------------------
+
+The 9 mV OP1 case shifted the threshold of one OP1 input device by name. The
+extraction is flat and renumbers its devices, so that name is gone once the
+core is simulated as drawn. The hold bench now puts OP1's shift in a series
+source at OP1's non-inverting input (``vos1``), which is the same input-referred
+shift on the schematic and on the extraction.
+
+7.3 False DRC errors from reloaded cells
+----------------------------------------
+
+DRC of the hold, read back from its saved .mag without the device cells that
+the kit's generators made in the same session, reported li.6 errors that the
+GDS written in the drawing session does not have. DRC is judged on the written
+GDS, and ``make layout`` removes saved .mag files first, so that no stale cell
+is loaded and drawn over.
+
+7.4 Hold capacitance in the extraction
+--------------------------------------
+
+The extraction puts 506 fF from each hold node to vss, about a tenth of the
+5 pF hold capacitor. About 220 fF of it is m4 over m3 inside the MIM units,
+which Magic counts although the MIM's own plate lies between, and about 150 fF
+is the vss sheet on m5 over the units, which shields the hold nodes from the
+control lines. The two sides differ by under 1 fF, and the coupling between
+them is 6.7 fF. The extra capacitance only slows the hold by a tenth and lowers
+injection by as much.
+

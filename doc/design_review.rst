@@ -126,11 +126,128 @@ first-cut circuit.
        null OP2 step starts from OP1's hold level.
      - hold at every corner with mismatch.
 
-3 Results
+3 Review of the first cut at corners
+====================================
+
+The first cut was run at the crossings of the specification's ranges with the
+project's own benches on the schematic. The table below keeps each case that
+was short of margin, its figure on the first cut, the change that the design
+now carries (``doc/design_notes.rst``, section 6) and the run or row that covers
+it. The crossings are ss at -40 C and 1.7 V with poly and MIM low
+(ss_cold_rclow), ff at 125 C and 1.7 V (ff_hot_lowv), ss at 125 C and 1.7 V
+(ss_hot_lowv), ff at -40 C and 1.9 V with poly and MIM high (ff_cold_rchigh),
+and sf and fs at 27 C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Case
+     - First cut
+     - Now
+     - Covered by
+   * - Correct OP1 loop, ff_hot, 5 mV
+     - 51.6 deg
+     - 60.5 deg on the schematic, 60.2 deg on the extracted core
+     - ``pm_null1`` at ff_hot in ``signoff run``
+   * - Correct OP1 loop, ff_hot_lowv
+     - 51.5 deg
+     - 60.5 deg on the schematic
+     - ``make crossings``
+   * - Correct OP1 loop, ss_cold_rclow
+     - 52.5 deg
+     - 62.3 deg on the schematic
+     - ``make crossings``
+   * - Signal loop, ss_cold_rclow, 70 mV
+     - 53.6 deg
+     - 58.5 deg on the schematic
+     - ``make crossings``
+   * - Hold, OP1 and OP2 offsets 9 mV apart, ss_cold, 5 mV
+     - -35.4 uV
+     - 7.9 uV on the schematic and 11.0 uV on the extracted core, with
+       OP1's adjust range at +-15.7 mV over the hold window
+     - project row ``hold_diff_9mv`` and ``test_op1_adjust_range`` in
+       ``make test``
+   * - The same case at ff, 125 C, 1.7 V
+     - -41.2 uV
+     - -20.1 uV on the schematic, -24.0 uV on the extracted core
+     - project row ``hold_diff_9mv_low``
+   * - The same case at tt
+     - -5.4 uV
+     - -4.2 uV on the schematic
+     - ``signoff sim signoff/stayzero.toml hold --corner tt --schematic``
+   * - vref buffer, a feedback amplifier with no stability bench
+     - not run
+     - at least 63.1 deg on the schematic at the three corners and the
+       crossings, 62.3 deg on the extracted core at ff_hot
+     - project row ``vref_stability`` (bench ``loop_vref``)
+   * - Hold interval with OP2's output pulled to either rail
+     - not run
+     - 1.9 uV at ff_hot on the schematic, 3.1 uV on the extracted core
+     - project row ``hold_rail_case``
+   * - Every other row at every crossing
+     - met
+     - met
+     - ``make crossings`` (``doc/crossings.rst``)
+
+4 Review of the revised plan
+============================
+
+A second review of the revised plan found four faults, numbered 9 to 12 in
+that review. They are listed here as RP9 to RP12, apart from the cases of
+section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - RP9
+     - A load edge slew-limited to 10 us and started late in the frame ramps
+       through the correct step, and the correct step stores OP1's lag (about
+       0.83 mV at ss_cold) for the whole hold interval.
+     - A ``blank`` input, held high by the load driver over the edge, makes
+       the sequencer skip corr1 in that frame and keep the previous
+       correction.
+     - not built yet, listed in ``signoff/pending`` (``blank_input``).
+   * - RP10
+     - A model with one mid-window OP2 gain and a constant adjust ratio misses
+       the 9 mV case at ss_cold by 22 to 26 uV.
+     - OP2's term from a DC sweep of OP2's transfer, hold levels from a DC
+       sweep of each adjust pair, agreement judged only where the residual is
+       well above 15 uV.
+     - not built yet, listed in ``signoff/pending`` (``model`` and
+       ``model_op2_term``).
+   * - RP11
+     - After an edge right after corr1 opens, OP2 rails and ``out`` moves by
+       1.3 V for most of the hold interval, and unmatched coupling of 0.4 fF
+       from ``out`` or ``adjin`` gives 5 uV at the input.
+     - Hold nodes and their via stacks shielded at vss from ``out``,
+       ``adjin`` and the control lines (``layout/hold.tcl``,
+       ``layout/az_core.tcl``).
+     - project row ``edge_after_correct`` at ff_hot on the extracted core
+       (35.6 uV). The hold nodes couple to neither ``out`` nor ``adjin`` in
+       the extraction. The same edge at tt, ss_cold and the crossings leaves
+       62 to 169 uV on the schematic, which is OP1's gain error and not
+       coupling (``doc/design_notes.rst``, section 6.5), and is listed in
+       ``signoff/pending``.
+   * - RP12
+     - A reset released through a synchroniser moves the first counting edge
+       by two clocks, but the system bench's windows are fixed times.
+     - Every bench window taken from the simulated edges of the switch
+       controls.
+     - not built yet, listed in ``signoff/pending`` (``bench_windows``).
+
+5 Results
 =========
 
-The covering runs above are part of ``signoff run signoff/stayzero.toml`` and
-``make test``, and their figures are in the README's table of results. Every
-figure is from the schematic. The model, the sequencer's own bench, reset test
-and flow, and the drawn core are not built yet, so the rows that they cover are
-listed in ``signoff/pending``.
+The covering runs above are part of ``signoff run signoff/stayzero.toml``,
+``signoff run signoff/az_core.toml``, ``make crossings`` and ``make test``, and
+their figures are in the README's table of results. Benches that hold az_core or
+the hold network simulate the extraction of the drawn cells. The model, the
+sequencer's own bench, reset test and flow, the ``blank`` input and the bench
+windows from simulated edges are not built yet, so the rows that they cover
+are listed in ``signoff/pending``.

@@ -9,8 +9,7 @@ xop1  inp inn out holdp holdn ibias vdd vss op1
 * correction hold, p side from adjin and n side from vref
 xhold adjin vref corr1 holdp holdn vdd vss hold
 
-* estimated wire loads
-cw_holdp holdp vss 6f
-cw_holdn holdn vss 6f
+* Wire loads come from the extraction of layout/az_core.tcl: LVS refuses
+* ideal elements, so the schematic carries none.
 
 .ends az_core

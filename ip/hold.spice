@@ -100,8 +100,16 @@ Xpi_p     midp   sp     holdp  vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=
 Xpd_n     holdp  sp     holdp  vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half-size dummy of the inner PMOS
 Xpd_p     holdp  dp     holdp  vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 pF hold, 0.1 fC of residual charge moves it by 20 uV
-Xpc       holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF hold in four 25 um units, because the kit's MIM generator stops at
+* 30 um a side. 0.1 fC of residual charge moves 5 pF by 20 uV.
+* 1.27 pF unit, a quarter of the hold
+Xpc0      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.27 pF unit
+Xpc1      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.27 pF unit
+Xpc2      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.27 pF unit
+Xpc3      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 *------------------------------------------------------------------------------
 * N side: holdn follows ref, a copy of the p side
@@ -121,27 +129,21 @@ Xni_p     midn   sp     holdn  vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=
 Xnd_n     holdn  sp     holdn  vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half-size dummy, matches the p side
 Xnd_p     holdn  dp     holdn  vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 pF hold, matches the p side
-Xnc       holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF hold in four units, matches the p side
+Xnc0      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.27 pF unit
+Xnc1      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.27 pF unit
+Xnc2      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.27 pF unit
+Xnc3      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 *------------------------------------------------------------------------------
-* Estimated wire loads
+* Wire loads
 *------------------------------------------------------------------------------
 
-cw_ctlb   ctlb   vss  1f
-cw_ctlbuf ctlbuf vss  2f
-cw_dly1   dly1   vss  1f
-cw_ctld   ctld   vss  3f
-cw_ctldb  ctldb  vss  2f
-cw_ctld2  ctld2  vss  2f
-cw_nandx  nandx  vss  1f
-cw_nands  nands  vss  0.5f
-cw_nors   nors   vss  0.5f
-cw_sn     sn     vss  4f
-cw_sp     sp     vss  4f
-cw_dp     dp     vss  3f
-cw_tie    tie    vss  3f
-cw_midp   midp   vss  1f
-cw_midn   midn   vss  1f
+* Wire loads come from the extraction of layout/hold.tcl (about 0.51 pF on
+* each hold node, 6.7 fF between them, 16 fF on ctld). LVS refuses ideal
+* elements, so the schematic carries none.
 
 .ends hold

@@ -14,8 +14,8 @@ Xmpb      ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8     w=16 l=2 nf=4 
 Xmpt      tail   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8     w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * adjust tail 1.5 uA, three fingers, 0.14 V of headroom left at ss, -40 C, 1.7 V
 Xmpa      acs    ibias  vdd    vdd    sky130_fd_pr__pfet_01v8     w=12 l=2 nf=3  ad=2.32 as=2.32 pd=17.16 ps=17.16
-* second stage load 10 uA, twenty fingers
-Xmp7      out    ibias  vdd    vdd    sky130_fd_pr__pfet_01v8     w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* second stage load 12 uA, twenty-four fingers, for a higher second pole into the hold
+Xmp7      out    ibias  vdd    vdd    sky130_fd_pr__pfet_01v8     w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 *------------------------------------------------------------------------------
 * Input pair and mirror
@@ -40,21 +40,22 @@ Xm4       n1     n2     vss    vss    sky130_fd_pr__nfet_01v8     w=12 l=6 nf=3 
 Xma1      n2     adjp   as1    acs    sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches ma1
 Xma2      n1     adjn   as2    acs    sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 130 kohm degeneration sets gm to about 1/18 of the input pair
-Xra1      acs    as1    vss    sky130_fd_pr__res_high_po w=0.35 l=130
+* 60 kohm degeneration sets gm to about 1/14 of the input pair
+Xra1      acs    as1    vss    sky130_fd_pr__res_high_po w=0.35 l=60
 * matches ra1
-Xra2      acs    as2    vss    sky130_fd_pr__res_high_po w=0.35 l=130
+Xra2      acs    as2    vss    sky130_fd_pr__res_high_po w=0.35 l=60
 
 *------------------------------------------------------------------------------
 * Second stage and compensation
 *------------------------------------------------------------------------------
 
-* 10 uA, long channel for gain, small gate for fast recovery from the low rail
-Xm6       out    n1     vss    vss    sky130_fd_pr__nfet_01v8     w=32 l=4 nf=8  ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 12 uA, long channel for gain, wide enough to keep the gain near 0.2 V out
+Xm6       out    n1     vss    vss    sky130_fd_pr__nfet_01v8     w=48 l=4 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * 16 kohm nulling resistor, above 1/gm of m6
 Xrz       n1     nz     vss    sky130_fd_pr__res_high_po w=0.69 l=32
-* 0.94 pF Miller capacitor, 8.5 MHz GBW and 450 kHz null crossover
-Xcc       nz     out    sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+* 1.43 pF Miller capacitor, GBW 5.6 MHz, so that the correct OP1 loop crosses
+* well below the closed-loop pole of OP1
+Xcc       nz     out    sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 *------------------------------------------------------------------------------
 * Estimated wire loads

@@ -39,7 +39,7 @@ DEVICES = {
 MARGIN = 0.05
 
 
-def deck(offset):
+def deck(offset, vin=0.005):
     lines = ["* adjust tail headroom at ss_cold"]
     lines += [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {MODELS / name}" for name in SS_COLD]
@@ -47,7 +47,7 @@ def deck(offset):
     lines += [f".include {ROOT / 'ip' / (cell + '.spice')}" for cell in CELLS]
     lines += [
         "vsupply vdd 0 {vdd}",
-        "vshunt  inp 0 0.005",
+        f"vshunt  inp 0 {vin}",
         "xbias   ib1 ib2 vref vdd 0 bias",
         "xcore   inp fb out adjin vref vdd ib1 vdd 0 az_core",
         "xfb     out fb 0 0 fbnet",
@@ -57,6 +57,7 @@ def deck(offset):
         f"vadj2   adjp2 vref {offset}",
         ".control",
         "op",
+        "print v(inp)-v(fb)",
     ]
     for name, device in DEVICES.items():
         key = name.replace(" ", "_")
@@ -91,3 +92,28 @@ def run(offset, folder):
 def test_tails_stay_saturated(offset, tmp_path):
     for name, point in run(offset, tmp_path).items():
         assert point["vds"] > point["vdsat"] + MARGIN, f"{name} at holdp = vref {offset:+} V: {point}"
+
+
+# OP1's adjust range over the hold window at ss_cold, as planned: at least
+# 13 mV each way. The shunt sits at 35 mV so that the output stays off both
+# rails over the whole range.
+RANGE_MV = 13.0
+
+
+def input_error(offset, folder):
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    (folder / "range.sp").write_text(deck(offset, vin=0.035))
+    result = subprocess.run(["ngspice", "-b", "range.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    match = re.search(r"v\(inp\)-v\(fb\)\s*=\s*(\S+)", result.stdout)
+    assert match, result.stdout[-2000:]
+    return float(match.group(1)) * 1e3
+
+
+def test_op1_adjust_range(tmp_path):
+    # a rise of holdp lowers the input error that the loop holds
+    low = input_error(-0.25, tmp_path)
+    high = input_error(0.25, tmp_path)
+    assert low >= RANGE_MV, f"holdp at vref - 0.25 V: {low:+.2f} mV"
+    assert high <= -RANGE_MV, f"holdp at vref + 0.25 V: {high:+.2f} mV"

@@ -74,9 +74,24 @@ def test_latched_loop_has_no_margin():
     assert math.isnan(unity)
 
 
-def test_loop_below_unity_of_right_sense_fails():
+def test_loop_below_unity_of_right_sense_has_no_margin():
+    margin, unity = measure.phase_margin(FREQ, 1e-3 + 0 * FREQ)
+    assert margin == -180
+    assert math.isnan(unity)
+
+
+def test_collapsed_loop_has_no_margin():
+    # A latched driver leaves T near zero with a sign set by rounding, and
+    # some gain through capacitance that rises with frequency.
+    loop = 3e-16 - 5e-15j + 4e-12j * FREQ / 100
+    margin, unity = measure.phase_margin(FREQ, loop)
+    assert margin == -180
+    assert math.isnan(unity)
+
+
+def test_loop_that_never_falls_below_unity_fails():
     with pytest.raises(MeasureError):
-        measure.phase_margin(FREQ, 1e-3 + 0 * FREQ)
+        measure.phase_margin(FREQ, 1e3 + 0 * FREQ)
 
 
 def run_probe_case(sign, folder):

@@ -73,7 +73,8 @@ def split_row(line):
 
 def run(bench, corner):
     folder = RUNS / f"{bench}.{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1",
+               "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (RUNS / f"{bench}.{corner}.log").write_text(result.stdout + result.stderr)
     return read_table(folder / "spec" / "table.md")

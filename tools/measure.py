@@ -133,9 +133,10 @@ def phase_margin(freq, gain):
     """
     freq = np.asarray(freq)
     gain = np.asarray(gain)
-    if gain.real[0] < 0 and np.all(np.abs(gain) < 1):
-        # A loop of the wrong sense that never reaches unity gain has latched
-        # its driver at a rail, so it has no crossover and no margin at all.
+    if np.all(np.abs(gain) < 1):
+        # A loop that never reaches unity gain has latched its driver at a
+        # rail or lost its gain, so it has no crossover and cannot null. A
+        # latched driver leaves T near zero at DC, whose sign is noise.
         return LATCHED_MARGIN, math.nan
     unity = _crossing(freq, np.abs(gain), 1.0)
     phase = np.degrees(np.unwrap(np.angle(gain)))

@@ -42,9 +42,9 @@ subcircuit in `ip/`, except the divider, which `tools/gen_fbnet.py` types out.
 
 | Cell | File | Contents |
 |---|---|---|
-| `az_core` | `ip/az_core.spice`, `ip/op1.spice` | OP1 with its adjust pair and its hold network (the core to be drawn) |
+| `az_core` | `ip/az_core.spice`, `ip/op1.spice`, `layout/az_core.tcl`, `layout/op1.tcl` | OP1 with its adjust pair and its hold network, drawn |
 | `op2` | `ip/op2.spice` | nulling amplifier, same topology as OP1, smaller |
-| `hold` | `ip/hold.spice` | differential T-switch hold with half-size dummies, 5 pF a side |
+| `hold` | `ip/hold.spice`, `layout/hold.tcl` | differential T-switch hold with half-size dummies, 5 pF a side, drawn |
 | `insw` | `ip/insw.spice` | OP2 input selector, two transmission gates with dummies |
 | `fbnet` | `ip/fbnet.spice` | gain-of-20 divider, 20 matched 10 kohm res_high_po units |
 | `bias` | `ip/bias.spice` | constant-gm reference with start-up, two 2 uA sinks, vref |
@@ -61,30 +61,63 @@ The top level `stayzero` has the ports given in the table below.
 | `short2`, `null2`, `sense1`, `corr1` | input | switch controls from the sequencer, high closes |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
 
+### Drawn core
+
+The core (OP1 with its adjust pair, the hold switches and the hold capacitors)
+is drawn by three Magic Tcl scripts, which `make layout` runs in batch Magic to
+write `build/layout/az_core.gds` and `build/layout/hold.gds`. Devices come from
+the kit's generators, and every wire is an explicit box of the scripts. OP1's
+input pair is common-centroid with end dummies inside a guard ring, the NMOS
+mirror and the adjust pair are interdigitated with end dummies, and the two
+hold sides are mirror images about the axis of the hold buses, with their
+capacitor units interleaved in one row (p n n p n p p n). The hold nodes, the
+hold buses and their via stacks lie under a vss sheet on m5 and between vss
+guards on m4, away from the control lines, `out` and `adjin`. Every port is
+labelled on metal in the top cell. The layout is shown below
+(`tools/layout_png.py`, `make layout_png`).
+
+![az_core layout](doc/az_core_layout.png)
+
+The drawn cells are given in the table below. The core passes DRC (KLayout and
+Magic), LVS (netgen, 65 devices and 9 ports) and extraction (1938 fF of wiring)
+in `signoff run signoff/az_core.toml`.
+
+| Cell | Size | Area |
+|---|---|---|
+| `az_core` | 392.3 x 107.5 um | 0.042 mm2 |
+| `hold` | 304.7 x 35.6 um | 0.011 mm2 |
+
+Every bench that holds `az_core` or `hold` simulates the extraction of the
+drawn cell (capacitance only), and the schematics of the drawn cells carry no
+wire loads, because LVS refuses ideal elements.
+
 ## 2 Results
 
-Every figure below comes from the schematic (SPICE netlists of the blocks with
-estimated wire loads, kit models, no layout yet), made by the run `signoff run
-signoff/stayzero.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
--40 C, poly and MIM high) and ff_hot (ff, 1.9 V, 125 C, poly and MIM low), at
-vin = 5 and 70 mV. Mismatch rows use fixed seeds. The worst value over corners,
-inputs and samples is given.
+The figures below were made by the run `signoff run signoff/stayzero.toml` at
+the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, poly and MIM high) and
+ff_hot (ff, 1.9 V, 125 C, poly and MIM low), at vin = 5 and 70 mV. Every bench
+that holds the core simulates the capacitance-only extraction of the drawn
+`az_core` and `hold` cells, with the other blocks (op2, insw, fbnet, bias) from
+their SPICE netlists and estimated wire loads between the blocks. That source
+is called extracted core below, although `signoff` labels such a mixed netlist
+schematic. Mismatch rows use fixed seeds. The worst value over corners, inputs
+and samples is given.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Offset after auto-zero, worst over the hold interval, 3 sigma of 10 samples | +-50 uV | 10.1 uV | ss_cold, 5 mV | hold | schematic |
-| Offset drift over one hold interval, ff_hot, 3 sigma of 10 samples | +-20 uV | 0.19 uV | ff_hot, 5 mV | hold | schematic |
-| Closed-loop -3 dB bandwidth, gain 20 into 10 pF | at least 200 kHz | 1251 kHz | ss_cold, 5 mV | ac | schematic |
-| Phase margin, signal loop | at least 50 deg | 58.9 deg | ff_hot, 70 mV | loop_signal | schematic |
-| Phase margin, null OP2 loop | at least 50 deg | 77.8 deg | ff_hot | loop_null2 | schematic |
-| Phase margin, correct OP1 loop | at least 50 deg | 51.6 deg | ff_hot | loop_null1 | schematic |
-| Input noise at 10 kHz, amplify phase, estimate from .noise | at most 60 nV/rtHz | 38.1 nV/rtHz | ff_hot | noise | schematic |
-| Whole circuit, offset after the third cycle, tt, 2 samples | +-50 uV | -0.98 uV | tt, 70 mV | system | schematic |
-| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | -2.53 uV | ss_cold, 5 mV | system | schematic |
-| Whole circuit, offset before nulling (printed only) | none | -1762 to 171 uV | | system | schematic |
-| Offset at tt, stretch goal (printed only) | +-15 uV | -0.98 uV | tt, 70 mV | system | schematic |
-| Supply current, tt, mean over one frame | at most 150 uA | 61.2 uA | tt, 5 mV | system | schematic |
-| Bias start-up from a 10 us supply ramp, to 2 % | at most 20 us | 14.2 us | ss_cold | startup | schematic |
+| Offset after auto-zero, worst over the hold interval, 3 sigma of 10 samples | +-50 uV | 11.7 uV | ss_cold, 5 mV | hold | extracted core |
+| Offset drift over one hold interval, ff_hot, 3 sigma of 10 samples | +-20 uV | 0.22 uV | ff_hot, 5 mV | hold | extracted core |
+| Closed-loop -3 dB bandwidth, gain 20 into 10 pF | at least 200 kHz | 1088 kHz | ss_cold, 5 mV | ac | extracted core |
+| Phase margin, signal loop | at least 50 deg | 61.7 deg | ff_hot, 70 mV | loop_signal | extracted core |
+| Phase margin, null OP2 loop | at least 50 deg | 81.1 deg | ff_hot | loop_null2 | extracted core |
+| Phase margin, correct OP1 loop | at least 50 deg | 60.2 deg | ff_hot | loop_null1 | extracted core |
+| Input noise at 10 kHz, amplify phase, estimate from .noise | at most 60 nV/rtHz | 39.0 nV/rtHz | ff_hot | noise | extracted core |
+| Whole circuit, offset after the third cycle, tt, 2 samples | +-50 uV | 0.95 uV | tt, 70 mV | system | extracted core |
+| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | 4.37 uV | ff_hot, 5 mV | system | extracted core |
+| Whole circuit, offset before nulling (printed only) | none | -216 to 2053 uV | | system | extracted core |
+| Offset at tt, stretch goal (printed only) | +-15 uV | 0.95 uV | tt, 70 mV | system | extracted core |
+| Supply current, tt, mean over one frame | at most 150 uA | 67.9 uA | tt, 5 mV | system | extracted core |
+| Bias start-up from a 10 us supply ramp, to 2 % | at most 20 us | 14.2 us | ss_cold | startup | schematic (bias loaded by OP1 and OP2) |
 | Model against transistors on residual offset | at most 15 uV | not built | | model | |
 | Sequencer bench, reset test, slack and routing | 0 errors, no negative slack | not built | | seq_bench, seq_reset, seq_flow | |
 
@@ -97,24 +130,42 @@ bounds.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 17 to 19 mV | 22 to 25 mV | 0.04 to 2.7 mV | system |
-| Supply current, mean over one frame (`idd_ua`) | 56 to 61 uA | 35 to 41 uA | 93 to 100 uA | system |
+| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 3.7 to 41.7 mV | 0.05 to 35.6 mV | 21.8 to 71.4 mV | system |
+| Supply current, mean over one frame (`idd_ua`) | 60.5 to 67.9 uA | 38.7 to 45.3 uA | 101.3 to 109.9 uA | system |
 | `ready` rises at (`ready_us`) | 98.5 us | 98.5 us | 98.5 us | system |
 | Bias current of each sink (`ib1_ua`, `ib2_ua`) | 2.00 uA | 1.34 uA | 3.18 uA | startup |
 | vref (`vref_v`) | 0.397 V | 0.375 V | 0.419 V | startup |
 
-The project adds the rows below from the design review (`doc/design_review.rst`).
+The project adds the rows below from the design reviews
+(`doc/design_review.rst`), from the same run.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Null OP2 and correct OP1 loops negative at DC (`dc_loop_sign`) | 1 | 1 | every corner | loop_null2, loop_null1 | schematic |
-| Offset with a 9 mV threshold shift on one OP2 input device | +-50 uV | -2.8 uV | ss_cold, 5 mV | hold | schematic |
-| Offset with OP1 and OP2 offsets 9 mV apart | +-50 uV | -35.4 uV | ss_cold, 5 mV | hold | schematic |
-| Offset after a 5 to 70 mV load step 0.5 us before corr1 opens | +-50 uV | -18.7 mV, not met | tt | hold | schematic |
+| Null OP2, correct OP1 and vref loops negative at DC (`dc_loop_sign`) | 1 | 1 | every corner | loop_null2, loop_null1, loop_vref | extracted core |
+| Phase margin of the vref buffer, loaded by both holds, either hold closed | at least 50 deg | 62.3 deg | ff_hot | loop_vref | extracted core |
+| Offset with a 9 mV threshold shift on one OP2 input device | +-50 uV | 4.3 uV | ss_cold, 5 mV | hold | extracted core |
+| Offset with OP1 and OP2 offsets 9 mV apart | +-50 uV | 11.0 uV | ss_cold, 5 mV | hold | extracted core |
+| The same at ff, 125 C, 1.7 V | +-50 uV | -24.0 uV | ff_hot at 1.7 V, 5 mV | hold | extracted core |
+| Offset with OP2's output pulled to either rail over the hold interval | +-50 uV | 3.1 uV | ff_hot, 5 mV | hold | extracted core |
+| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens | +-50 uV | 35.6 uV | ff_hot | hold | extracted core |
+| Offset after a 5 to 70 mV load step 0.5 us before corr1 opens | +-50 uV | -18.9 mV, not met | tt | hold | extracted core |
 
-A whole run of `signoff run` took 4 min 50 s on 8 cores, and a whole CI run in a
-fresh clone took 274 s. What is not met or not built yet is
-listed in `signoff/pending`, which CI prints.
+The drawn core alone is judged by `signoff run signoff/az_core.toml`, whose row
+is given below. Its bench is the hold bench, with the core as drawn and
+extracted and the other blocks from their netlists.
+
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Offset of the drawn core after one correct-and-hold frame, 3 sigma of 10 samples | +-50 uV | CORE_OFFSET | CORE_WHERE | hold | extracted core |
+
+The block benches were also run once at six crossings of the specification's
+ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row of
+the specification is met there. The thinnest margins are 58.5 deg in the signal
+loop at ss, -40 C, 1.7 V with poly and MIM low, and 43.8 uV with OP1 and OP2
+offsets 9 mV apart at ss, 125 C, 1.7 V.
+
+A whole CI run in a fresh clone took CI_TIME on 8 cores. What is not met or
+not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 3 Use
 
@@ -125,6 +176,9 @@ The project needs these tools, which the machine image provides:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator 5 and g++ | the sequencer's shared object for d_cosim |
+| Magic 8.3 | the drawn core (`make layout`), and DRC, LVS extraction and parasitics in `signoff` |
+| Netgen and KLayout | LVS and DRC in `signoff` |
+| Python 3 with the klayout module (`$PYTHON_EXE`) | the layout picture (`make layout_png`) |
 | Python 3 with numpy and pytest | the measurements in `tools/measure.py` and the tests |
 | SKY130 under `PDK_ROOT` | the kit's device models |
 
@@ -136,10 +190,13 @@ make sim
 make test
 ```
 
-`bash .ci/run` installs what it needs, builds everything from source, runs
-`signoff run signoff/stayzero.toml` whole, runs `make test` and prints
-`signoff/pending`. One bench at one corner runs with `make typical BENCH=hold`
-(also `slow`, `fast` and `mismatch`).
+`bash .ci/run` installs what it needs, builds everything from source (the
+layout included), runs `signoff run` whole on `signoff/stayzero.toml` and
+`signoff/az_core.toml`, runs `make test` and prints `signoff/pending`. One bench
+at one corner runs with `make typical BENCH=hold` (also `slow`, `fast` and
+`mismatch`). `make crossings` runs each block's shortest bench at six crossings
+of the specification's ranges on the schematic, outside CI, and writes
+`doc/crossings.rst`.
 
 ## 4 Verification
 
@@ -156,6 +213,7 @@ below.
 | `loop_signal` | as ac, loop broken at OP1's output | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null2` | op2, hold, insw, bias, az_core in the null OP2 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null1` | op2, insw, az_core, fbnet, bias in the correct OP1 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
+| `loop_vref` | bias with its vref buffer broken at its output, loaded by az_core's hold and OP2's hold, either hold closed | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by OP1 and OP2 | `settle_us` |
@@ -169,6 +227,8 @@ period of the hold interval, and the worst period is reported with its sign.
 
 The planted fault `tests/faults/op2_adjust_sense.patch` wires OP2's adjust pair
 with OP1's sense, and `signoff run` must see it fail the phase margin of the null
-OP2 loop. The project's tests (`make test`) check the measurements against
+OP2 loop. The planted layout fault `tests/faults/hold_inner_via.patch` leaves
+out the via stack from the p-side inner hold switch to its capacitors, and LVS
+of az_core must fail. The project's tests (`make test`) check the measurements against
 signals with known answers and check the adjust-tail headroom at ss_cold.
 Design failures met on the way are kept in `doc/design_notes.rst`.
