@@ -156,7 +156,7 @@ extracted and the other blocks from their netlists.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Offset of the drawn core after one correct-and-hold frame, 3 sigma of 10 samples | +-50 uV | CORE_OFFSET | CORE_WHERE | hold | extracted core |
+| Offset of the drawn core after one correct-and-hold frame, 3 sigma of 10 samples | +-50 uV | 12.0 uV | ss_cold, 5 mV | hold | extracted core |
 
 The block benches were also run once at six crossings of the specification's
 ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row of
@@ -164,7 +164,7 @@ the specification is met there. The thinnest margins are 58.5 deg in the signal
 loop at ss, -40 C, 1.7 V with poly and MIM low, and 43.8 uV with OP1 and OP2
 offsets 9 mV apart at ss, 125 C, 1.7 V.
 
-A whole CI run in a fresh clone took CI_TIME on 8 cores. What is not met or
+A whole CI run in a fresh clone took 615 s on 8 cores, with an empty HOME. What is not met or
 not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 3 Use
