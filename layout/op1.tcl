@@ -680,6 +680,16 @@ proc op1::columns {left_x right_x top} {
 # Cell
 #------------------------------------------------------------------------------
 
+# MOS block at the caller's y. The caller's y then moves above it by the
+# caller's gap, and the caller's right edge grows to cover it.
+proc op1::block_above {kind net rows} {
+    upvar x0 x0 y y gap gap right right
+    lassign [mos_block $x0 $y $kind $net $rows] - - x2 y2
+    set right [expr {max($right, $x2)}]
+    set y [expr {$y2 + $gap}]
+    return $y2
+}
+
 proc draw_op1 {} {
     set op1::links {}
     set op1::pins {}
@@ -726,25 +736,19 @@ proc draw_op1 {} {
         {name xmirror_out d first g mirror s first_source} \
         {name xmirror_in d mirror g mirror s mirror_source} vss]
     lappend rows [list [op1::single driver xdriver out first vss]]
-    lassign [op1::mos_block $x0 $y p vss $rows] bx1 by1 bx2 by2
-    set right [expr {max($right, $bx2)}]
-    set y [expr {$by2 + $gap}]
+    op1::block_above p vss $rows
 
     # adjust pair
     set rows [op1::pair_rows adjust \
         {name xadjp d first g adjp s adjust_p} \
         {name xadjn d mirror g adjn s adjust_n} adjust]
-    lassign [op1::mos_block $x0 $y n adjust $rows] bx1 by1 bx2 by2
-    set right [expr {max($right, $bx2)}]
-    set y [expr {$by2 + $gap}]
+    op1::block_above n adjust $rows
 
     # input pair
     set rows [op1::pair_rows input \
         {name xinp d first g inp s tail} \
         {name xinn d mirror g inn s tail} tail]
-    lassign [op1::mos_block $x0 $y n tail $rows] bx1 by1 bx2 by2
-    set right [expr {max($right, $bx2)}]
-    set y [expr {$by2 + $gap}]
+    op1::block_above n tail $rows
 
     # PMOS current sources
     set rows [op1::split_rows load xload out ibias vdd]
@@ -752,9 +756,7 @@ proc draw_op1 {} {
         [list [op1::single tail xtail tail ibias vdd] \
               [op1::single reference xreference ibias ibias vdd] \
               [op1::single adjust_tail xadjust_tail adjust ibias vdd]]
-    lassign [op1::mos_block $x0 $y n vdd $rows] bx1 by1 bx2 by2
-    set right [expr {max($right, $bx2)}]
-    set top [expr {$by2 + 1.0}]
+    set top [expr {[op1::block_above n vdd $rows] + 1.0}]
 
     # columns and pins
     op1::columns $left_x [expr {$right + 1.5}] $top
