@@ -67,15 +67,21 @@ def deck(offset, vin=0.005):
     return "\n".join(lines)
 
 
-def run(offset, folder):
+def simulate(text, folder):
+    """Standard output of ngspice on the deck text, which must succeed."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    (folder / "headroom.sp").write_text(deck(offset))
+    (folder / "headroom.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=300)
     assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+def run(offset, folder):
+    output = simulate(deck(offset), folder)
     values = {}
     pending = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = re.match(r"\s*(@\S+)\[(vds|vdsat)\]\s*=\s*(\S+)", line)
         if match:
             pending[match.group(2)] = abs(float(match.group(3)))
@@ -84,7 +90,7 @@ def run(offset, folder):
             assert set(pending) == {"vds", "vdsat"}, f"no operating point for {match.group(1)}"
             values[match.group(1)] = dict(pending)
             pending = {}
-    assert len(values) == len(DEVICES), result.stdout[-2000:]
+    assert len(values) == len(DEVICES), output[-2000:]
     return values
 
 
@@ -101,13 +107,9 @@ RANGE_MV = 13.0
 
 
 def input_error(offset, folder):
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    (folder / "range.sp").write_text(deck(offset, vin=0.035))
-    result = subprocess.run(["ngspice", "-b", "range.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:]
-    match = re.search(r"v\(inp\)-v\(fb\)\s*=\s*(\S+)", result.stdout)
-    assert match, result.stdout[-2000:]
+    output = simulate(deck(offset, vin=0.035), folder)
+    match = re.search(r"v\(inp\)-v\(fb\)\s*=\s*(\S+)", output)
+    assert match, output[-2000:]
     return float(match.group(1)) * 1e3
 
 
