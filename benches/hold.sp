@@ -53,7 +53,7 @@ cw_hold2p hold2p 0 8f
 cw_hold2n hold2n 0 8f
 
 * For the rail cases OP2's output is pulled towards one rail over the measured
-* hold interval, harder than its 10 uA output stage can resist.
+* hold interval, harder than its 12 uA output stage can resist.
 iforce 0 out2 pwl(0 0 47.1u 0 47.2u {rail*40u} 74u {rail*40u} 74.1u 0)
 
 *------------------------------------------------------------------------------

@@ -208,7 +208,7 @@ below.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `hold` | stayzero with bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold | `offset_uv`, `drift_uv` |
+| `hold` | the blocks of stayzero, wired as in it with a series source for OP1's offset case, and bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold | `offset_uv`, `drift_uv` |
 | `ac` | az_core, fbnet, 10 pF, bias, amplify phase | `bw_khz` |
 | `loop_signal` | as ac, loop broken at OP1's output | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null2` | op2, hold, insw, bias, az_core in the null OP2 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
