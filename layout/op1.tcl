@@ -361,17 +361,13 @@ proc op1::pair_rows {key a b dummy_net} {
             set group [dict create model [dict get $spec model] \
                 w [dict get $spec w] l [dict get $spec l]]
             switch $letter {
-                A {dict set group name [dict get $a name]_$index
+                A - B {
+                   set half [dict get [list A $a B $b] $letter]
+                   dict set group name [dict get $half name]_$index
                    dict set group nf $group_nf
-                   dict set group d [dict get $a d]
-                   dict set group g [dict get $a g]
-                   dict set group s [dict get $a s]
-                   dict set group dummy 0}
-                B {dict set group name [dict get $b name]_$index
-                   dict set group nf $group_nf
-                   dict set group d [dict get $b d]
-                   dict set group g [dict get $b g]
-                   dict set group s [dict get $b s]
+                   foreach terminal {d g s} {
+                       dict set group $terminal [dict get $half $terminal]
+                   }
                    dict set group dummy 0}
                 D {dict set group name x${key}_dummy_$index
                    dict set group nf 1
