@@ -35,3 +35,23 @@ $(COSIM_SO): $(SEQUENCER_RTL) mk/sequencer.mk
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)
+
+#------------------------------------------------------------------------------
+# Logic benches and flow
+#------------------------------------------------------------------------------
+# Both benches run in Icarus and print their figure last. SEQ_RUN takes the
+# run folder, for example SEQ_RUN=$SIGNOFF_DIR under sign-off.
+
+SEQ_RUN   ?= build/seq
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+
+.PHONY: seq_bench seq_reset seq_flow
+
+seq_bench seq_reset: %: verif/%.sv rtl/az_sequencer.sv
+	mkdir -p $(SEQ_RUN)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SEQ_RUN)/$@.vvp verif/$@.sv rtl/az_sequencer.sv
+	$(VVP) -n $(SEQ_RUN)/$@.vvp
+
+seq_flow:
+	bash flow/seq_flow.sh

@@ -5,23 +5,52 @@
 module az_sequencer (
     input  logic clk,
     input  logic rst_n,
+    input  logic blank,
     output logic short2,
     output logic null2,
     output logic sense1,
     output logic corr1,
-    output logic ready
+    output logic ready,
+    output logic busy
 );
 
   // Switch order in the closed vectors: short2, null2, sense1, corr1
   localparam int Switches = 4;
 
+  logic [1:0]          reset_sync;
+  logic                core_rst_n;
+  logic [1:0]          blank_sync;
+  logic                blank_synced;
   logic                started;
   logic [4:0]          count;
   logic [4:0]          count_next;
   logic [1:0]          frames_done;
+  logic                skip;
+  logic                skip_next;
   logic [Switches-1:0] closed_next;
   logic [Switches-1:0] closed_rise;
   logic [Switches-1:0] closed_fall;
+
+  //----------------------------------------------------------------------------
+  // Reset and blank synchronisers
+  //----------------------------------------------------------------------------
+  // rst_n clears the reset stages at once, and through core_rst_n every other
+  // register, so the switches open without a clock. Release takes two rising
+  // edges.
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign core_rst_n = reset_sync[1];
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) blank_sync <= 2'b00;
+    else             blank_sync <= {blank_sync[0], blank};
+  end
+
+  assign blank_synced = blank_sync[1];
 
   //----------------------------------------------------------------------------
   // Frame counter
@@ -30,24 +59,34 @@ module az_sequencer (
   // times in clock periods (us at 1 MHz):
   //
   //   edge                      time                     action
-  //   rising, count 0           t0 + 32*(f-1)            step 1 of frame f starts
-  //   rising, count 5           t0 + 32*(f-1) + 5        step 2 starts
-  //   rising, count 10          t0 + 32*(f-1) + 10       step 3 starts, null2 opens
-  //   rising, count 14          t0 + 32*(f-1) + 14       step 4 starts, short2 opens
-  //   rising, count 19          t0 + 32*(f-1) + 19       step 5 starts
-  //   rising, count 24          t0 + 32*(f-1) + 24       step 6 starts, corr1 opens
-  //   rising, count 28          t0 + 32*(f-1) + 28       step 7 starts, sense1 opens
+  //   rising                    t0                       reset stage 1 set
+  //   rising                    t0 + 1                   core_rst_n released
+  //   rising, count 0           t0 + 2 + 32*(f-1)        step 1 of frame f starts
+  //   rising, count 5           t0 + 2 + 32*(f-1) + 5    step 2 starts
+  //   rising, count 10          t0 + 2 + 32*(f-1) + 10   step 3 starts, null2 opens
+  //   rising, count 14          t0 + 2 + 32*(f-1) + 14   step 4 starts, short2 opens, busy rises
+  //   rising, count 19          t0 + 2 + 32*(f-1) + 19   step 5 starts
+  //   rising, count 24          t0 + 2 + 32*(f-1) + 24   step 6 starts, corr1 opens, busy falls
+  //   rising, count 28          t0 + 2 + 32*(f-1) + 28   step 7 starts, sense1 opens
   //   falling after a start     start + 0.5              switches of the new step close
-  //   rising, count 0, frame 4  t0 + 96                  ready rises
+  //   rising, count 0, frame 4  t0 + 98                  ready rises
   //
   // A switch that stays closed across a step boundary does not move. short2
   // is closed from step 7 straight through step 3 of the next frame, and
-  // first closes at t0 + 0.5.
+  // first closes at t0 + 2.5. A release of rst_n within the recovery time of
+  // the reset stages before t0 can move every time by one clock.
+  //
+  // Blank window: the rising edges that start counts 12 to 19, eight in all,
+  // each see blank_synced, which blank set at the rising edge two clocks
+  // earlier (counts 10 to 17). If any of the eight sees it high, corr1 stays
+  // open through step 5 of that frame. The edge that starts count 19 is the
+  // last one and still counts, because corr1 would close on the falling edge
+  // after it.
 
   assign count_next = started ? count + 5'd1 : 5'd0;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       started     <= 1'b0;
       count       <= 5'd0;
       frames_done <= 2'd0;
@@ -63,6 +102,23 @@ module az_sequencer (
   end
 
   //----------------------------------------------------------------------------
+  // Correction skip
+  //----------------------------------------------------------------------------
+
+  always_comb begin
+    skip_next = skip;
+    if (count_next == 5'd12)
+      skip_next = blank_synced;
+    else if (count_next > 5'd12 && count_next <= 5'd19)
+      skip_next = skip | blank_synced;
+  end
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) skip <= 1'b0;
+    else             skip <= skip_next;
+  end
+
+  //----------------------------------------------------------------------------
   // Step decode
   //----------------------------------------------------------------------------
 
@@ -74,6 +130,12 @@ module az_sequencer (
     else if (count_next < 5'd24) closed_next = 4'b1100;  // correct OP1
     else if (count_next < 5'd28) closed_next = 4'b0100;  // store
     else                         closed_next = 4'b0001;  // repeat
+    if (skip_next) closed_next[3] = 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) busy <= 1'b0;
+    else             busy <= count_next >= 5'd14 && count_next < 5'd24;
   end
 
   //----------------------------------------------------------------------------
@@ -83,14 +145,14 @@ module az_sequencer (
   // switch opens on the rising edge and closes half a clock later. The two
   // registers never change on the same edge, so the outputs cannot glitch.
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) closed_rise <= '0;
-    else        closed_rise <= closed_next;
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) closed_rise <= '0;
+    else             closed_rise <= closed_next;
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) closed_fall <= '0;
-    else        closed_fall <= closed_rise;
+  always_ff @(negedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) closed_fall <= '0;
+    else             closed_fall <= closed_rise;
   end
 
   assign short2 = closed_rise[0] & closed_fall[0];
