@@ -14,7 +14,7 @@
 .param vstep=0 tstep=46.5u
 .param vos1=0 dvt_op2=0
 .param rail=0
-.param window=47u
+.param delay=0
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 
 * supply and shunt, with an optional load step at tstep
@@ -76,8 +76,8 @@ rnull2  null2_d  null2  1k
 rsense1 sense1_d sense1 1k
 rcorr1  corr1_d  corr1  1k
 
-* measured window, from corr1 opening or later to the next correct step
-.csparam window_start={window}
+* measured window, from delay after the last corr1 opening to the end
+.csparam window_delay={delay}
 
 .control
 set wr_singlescale
@@ -92,13 +92,12 @@ if shift2 <> 0
   alter @m.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
 end
 
-save v(inp) v(fb)
+save v(inp) v(fb) v(corr1)
 tran 5n 74.2u
 let verr = v(inp) - v(fb)
-wrdata hold.dat verr
-let window_stop = window_start + floor((74.05e-6 - window_start) / 1e-6) * 1e-6
-echo "hold_start $&window_start" > window.txt
-echo "hold_stop $&window_stop" >> window.txt
+let corr1 = v(corr1)
+wrdata hold.dat verr corr1
+echo "delay $&window_delay" > window.txt
 echo "period 1e-6" >> window.txt
 .endc
 

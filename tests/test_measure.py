@@ -193,48 +193,155 @@ def test_peak_excursion_keeps_sign():
 # Whole benches from files
 # -----------------------------------------------------------------------------
 
-def test_hold_bench_offset_and_drift(tmp_path):
-    means = [20e-6, 22e-6, 25e-6, 31e-6]
+def corr1_pulses(time, closes, width=4.5e-6, vdd=1.8):
+    """A corr1 control that closes at each given time for width, 1 ns edges."""
+    control = np.zeros_like(time)
+    for close in closes:
+        control += vdd * np.clip((time - close) / 1e-9, 0, 1) * np.clip((close + width - time) / 1e-9, 0, 1)
+    return control
+
+
+def hold_run(tmp_path, means, delay=0.0):
     time, value = stepped_error(means)
-    write_table(tmp_path / "hold.dat", ["time", "verr"], [time, value])
-    write_window(tmp_path / "window.txt", {"hold_start": 10e-6, "hold_stop": 14e-6, "period": 1e-6})
-    figures = measure.bench_hold(tmp_path)
+    lead = np.linspace(0, 10e-6, 10001)[:-1]
+    time = np.concatenate((lead, time[1:-1], [time[-2] + 0.5e-6]))
+    value = np.concatenate((0 * lead, value[1:-1], [value[-2]]))
+    corr1 = corr1_pulses(time, [10e-6 - 4.5e-6 - 1e-9])
+    write_table(tmp_path / "hold.dat", ["time", "verr", "corr1"], [time, value, corr1])
+    write_window(tmp_path / "window.txt", {"delay": delay, "period": 1e-6})
+    return measure.bench_hold(tmp_path)
+
+
+def test_hold_bench_offset_and_drift(tmp_path):
+    figures = hold_run(tmp_path, [20e-6, 22e-6, 25e-6, 31e-6])
     assert figures["offset_uv"] == pytest.approx(31.0, abs=0.5)
     assert figures["drift_uv"] == pytest.approx(11.0, abs=0.5)
 
 
 def test_hold_bench_drift_downwards(tmp_path):
-    means = [-5e-6, -10e-6, -12e-6, -40e-6]
-    time, value = stepped_error(means)
-    write_table(tmp_path / "hold.dat", ["time", "verr"], [time, value])
-    write_window(tmp_path / "window.txt", {"hold_start": 10e-6, "hold_stop": 14e-6, "period": 1e-6})
-    figures = measure.bench_hold(tmp_path)
+    figures = hold_run(tmp_path, [-5e-6, -10e-6, -12e-6, -40e-6])
     assert figures["offset_uv"] == pytest.approx(-40.0, abs=0.5)
     assert figures["drift_uv"] == pytest.approx(-35.0, abs=0.5)
 
 
+def test_hold_bench_delay_leaves_out_early_periods(tmp_path):
+    figures = hold_run(tmp_path, [-90e-6, 22e-6, 25e-6, 31e-6], delay=1e-6)
+    assert figures["offset_uv"] == pytest.approx(31.0, abs=0.5)
+    assert figures["drift_uv"] == pytest.approx(9.0, abs=0.5)
+
+
+def test_hold_bench_without_corr1_edge_fails(tmp_path):
+    time, value = stepped_error([1e-6, 2e-6])
+    write_table(tmp_path / "hold.dat", ["time", "verr", "corr1"], [time, value, 0 * time])
+    write_window(tmp_path / "window.txt", {"delay": 0, "period": 1e-6})
+    with pytest.raises(MeasureError):
+        measure.bench_hold(tmp_path)
+
+
+def test_control_edges_in_order():
+    time = np.linspace(0, 20e-6, 20001)
+    closes, opens = measure.control_edges(time, corr1_pulses(time, [2e-6, 12e-6]))
+    assert closes == pytest.approx([2.0005e-6, 12.0005e-6], abs=2e-9)
+    assert opens == pytest.approx([6.5005e-6, 16.5005e-6], abs=2e-9)
+
+
+FRAME_START = 4e-6
+FRAME = 32e-6
+
+
+def count_time(frame, count):
+    """Time of a count of a frame (frames from 1), for the synthetic runs."""
+    return FRAME_START + (frame - 1) * FRAME + count * 1e-6
+
+
 def test_system_bench_figures(tmp_path):
-    period = 1e-6
-    time = np.linspace(0, 40e-6, 40001)
-    verr = np.where(time < 20e-6, 2e-3, -15e-6)
-    vout = 0.1 + 0.3 * np.exp(-((time - 30e-6) / 0.2e-6) ** 2)
-    isupply = -75e-6 + 0 * time
+    time = np.linspace(0, count_time(5, 22), 160001)
+    corr1 = corr1_pulses(time, [count_time(frame, 19.5) for frame in range(1, 6)])
+    verr = np.where(time < count_time(1, 24), 2e-3, -15e-6)
+    glitch_at = count_time(4, 20.5)
+    vout = 0.1 + 0.3 * np.exp(-((time - glitch_at) / 0.2e-6) ** 2)
+    isupply = np.where((time > count_time(3, 24)) & (time < count_time(4, 24)), -75e-6, -10e-6)
     vready = np.where(time < 35e-6, 0.0, 1.8)
-    write_table(tmp_path / "system.dat", ["time", "verr", "vout", "isupply", "vready"],
-                [time, verr, vout, isupply, vready])
-    write_window(tmp_path / "window.txt", {
-        "period": period,
-        "before_start": 2e-6, "before_stop": 6e-6,
-        "after_start": 24e-6, "after_stop": 28e-6,
-        "glitch_start": 29e-6, "glitch_stop": 33e-6,
-        "frame_start": 5e-6,
-    })
+    write_table(tmp_path / "system.dat", ["time", "verr", "vout", "isupply", "vready", "corr1"],
+                [time, verr, vout, isupply, vready, corr1])
+    write_window(tmp_path / "window.txt", {"period": 1e-6})
     figures = measure.bench_system(tmp_path)
     assert figures["offset_before_uv"] == pytest.approx(2000, rel=1e-3)
     assert figures["offset_after_uv"] == pytest.approx(-15, abs=0.1)
     assert figures["glitch_mv"] == pytest.approx(300, rel=0.01)
     assert figures["idd_ua"] == pytest.approx(75, rel=1e-3)
     assert figures["ready_us"] == pytest.approx(35, abs=0.01)
+
+
+def test_system_bench_with_four_correct_steps_fails(tmp_path):
+    time = np.linspace(0, count_time(5, 22), 16001)
+    corr1 = corr1_pulses(time, [count_time(frame, 19.5) for frame in range(1, 5)])
+    write_table(tmp_path / "system.dat", ["time", "verr", "vout", "isupply", "vready", "corr1"],
+                [time, 0 * time, 0 * time, 0 * time, time, corr1])
+    write_window(tmp_path / "window.txt", {"period": 1e-6})
+    with pytest.raises(MeasureError):
+        measure.bench_system(tmp_path)
+
+
+def load_edge_run(tmp_path, errors, skipped_frame=None, start=(4, 13.9), ramp=10e-6, window=None):
+    """A whole-circuit run with a load edge and a given error in each frame.
+
+    errors maps a frame to the error held after its count 24; the error of
+    the frame before applies elsewhere.
+    """
+    time = np.linspace(0, count_time(8, 22), 240001)
+    closes = [count_time(frame, 19.5) for frame in range(1, 9) if frame != skipped_frame]
+    corr1 = corr1_pulses(time, closes)
+    busy = corr1_pulses(time, [count_time(frame, 14) for frame in range(1, 9)], width=10e-6)
+    verr = np.zeros_like(time)
+    for frame, error in sorted(errors.items()):
+        verr = np.where(time >= count_time(frame, 24), error, verr)
+    edge_start = count_time(*start)
+    shunt = 0.005 + 0.065 * np.clip((time - edge_start) / ramp, 0, 1)
+    # the ramp itself leaves a large error until it ends
+    verr = np.where((time > edge_start) & (time < edge_start + ramp + 1e-6), -3e-3, verr)
+    write_table(tmp_path / "load_edge.dat", ["time", "verr", "vshunt", "corr1", "busy"],
+                [time, verr, shunt, corr1, busy])
+    settings = {"period": 1e-6, "settle": 3e-6, "rest": 1, "skip": 0, "intervals": 2}
+    settings.update(window or {"lead_busy": 0.1e-6})
+    write_window(tmp_path / "window.txt", settings)
+    return measure.bench_load_edge(tmp_path)
+
+
+def test_load_edge_announced(tmp_path):
+    figures = load_edge_run(tmp_path, {3: 4e-6, 5: -12e-6, 6: 7e-6, 7: 30e-6}, skipped_frame=4)
+    assert figures["offset_uv"] == pytest.approx(-12, abs=0.1)
+    assert figures["corr1_skipped"] == 1
+    assert figures["edge_us"] == pytest.approx(10, rel=0.01)
+
+
+def test_load_edge_rest_of_interval_counts(tmp_path):
+    figures = load_edge_run(tmp_path, {3: 44e-6, 5: -12e-6, 6: 7e-6}, skipped_frame=4)
+    assert figures["offset_uv"] == pytest.approx(44, abs=0.1)
+
+
+def test_load_edge_unannounced_keeps_stored_error(tmp_path):
+    # corr1 of frame 4 stores the ramp's lag, and frame 5 corrects it
+    figures = load_edge_run(tmp_path, {3: 4e-6, 4: -800e-6, 5: 9e-6, 6: 7e-6, 7: 30e-6})
+    assert figures["offset_uv"] == pytest.approx(-800, abs=1)
+    assert figures["corr1_skipped"] == 0
+
+
+def test_load_edge_recovery_takes_next_interval_only(tmp_path):
+    window = {"lead_corr1": 0.5e-6, "rest": 0, "skip": 1, "intervals": 1}
+    figures = load_edge_run(tmp_path, {3: 4e-6, 4: -18e-3, 5: 21e-6, 6: 35e-6},
+                            start=(4, 23.5), ramp=1e-9, window=window)
+    assert figures["offset_uv"] == pytest.approx(21, abs=0.1)
+
+
+def test_load_edge_out_of_place_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, start=(4, 12.9))
+
+
+def test_load_edge_past_the_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, start=(7, 13.9))
 
 
 def test_ready_that_never_rises_fails():

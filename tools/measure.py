@@ -205,6 +205,48 @@ def first_rise(time, value, level):
     return time[k - 1] + (level - value[k - 1]) / (value[k] - value[k - 1]) * (time[k] - time[k - 1])
 
 
+def crossings(time, value, level, rising=True):
+    """Every time a waveform crosses level in one direction, interpolated."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return list(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def control_edges(time, control):
+    """Closing (rising) and opening (falling) times of a switch control."""
+    time = np.asarray(time)
+    control = np.asarray(control)
+    swing = np.max(control) - np.min(control)
+    if swing <= 0:
+        return [], []
+    level = np.min(control) + 0.5 * swing
+    return crossings(time, control, level, True), crossings(time, control, level, False)
+
+
+def on_grid(start, stop, period):
+    """The stop of the longest window of whole periods from start, near stop.
+
+    Rising and falling control edges differ by a few nanoseconds, so a window
+    between them is rounded to whole periods, within 5 % of one.
+    """
+    count = math.floor((stop - start) / period + 0.05)
+    if count < 1:
+        raise MeasureError("window shorter than one period")
+    return start + count * period
+
+
+def nth(edges, index, what):
+    if index >= len(edges):
+        raise MeasureError(f"{what}: only {len(edges)} in the run")
+    return edges[index]
+
+
 def peak_excursion(time, value, start, stop, level):
     """Largest distance from level within [start, stop], with its sign."""
     time = np.asarray(time)
@@ -241,27 +283,60 @@ def bench_noise(folder):
 
 
 def bench_hold(folder):
+    """Offset over the hold interval that starts when the last corr1 opens.
+
+    The window starts delay after that edge and runs over whole clock periods
+    to the end of the run.
+    """
     data = read_table(folder / "hold.dat")
     window = read_window(folder / "window.txt")
     time = column(data, "time")
     error = column(data, "verr")
-    means = period_means(time, error, window["hold_start"], window["hold_stop"], window["period"])
+    period = window["period"]
+    _, opened = control_edges(time, column(data, "corr1"))
+    if not opened:
+        raise MeasureError("corr1 never opens")
+    start = opened[-1] + window["delay"]
+    stop = start + math.floor((time[-1] - start) / period + 1e-6) * period
+    means = period_means(time, error, start, stop, period)
     return {"offset_uv": signed_worst(means) * 1e6, "drift_uv": (means[-1] - means[0]) * 1e6}
 
 
 def bench_system(folder):
+    """Figures of the whole circuit, with windows from the simulated corr1 edges.
+
+    Counts are clocks from the start of a frame, so corr1 closes at count 19.5
+    and opens at count 24 of each frame in which it runs.
+    """
     data = read_table(folder / "system.dat")
     window = read_window(folder / "window.txt")
     time = column(data, "time")
     error = column(data, "verr")
     period = window["period"]
-    before = period_means(time, error, window["before_start"], window["before_stop"], period)
-    after = period_means(time, error, window["after_start"], window["after_stop"], period)
+    closed, opened = control_edges(time, column(data, "corr1"))
+    first_close = nth(closed, 0, "corr1 closings")
+
+    # first frame, counts 0 to 14, before any correction
+    before = period_means(time, error, first_close - 19.5 * period, first_close - 5.5 * period, period)
+
+    # hold interval after the fourth correct step, up to count 19 of the next frame
+    after_start = nth(opened, 3, "corr1 openings")
+    after_stop = nth(closed, 4, "corr1 closings") - 0.5 * period
+    after = period_means(time, error, after_start, on_grid(after_start, after_stop, period), period)
+
+    # fourth correct step, from half a clock before corr1 closes until it opens
     output = column(data, "vout")
-    level = mean_over(time, output, window["glitch_start"] - period, window["glitch_start"])
-    glitch = peak_excursion(time, output, window["glitch_start"], window["glitch_stop"], level)
+    glitch_start = nth(closed, 3, "corr1 closings") - 0.5 * period
+    level = mean_over(time, output, glitch_start - period, glitch_start)
+    glitch = peak_excursion(time, output, glitch_start, after_start, level)
+
+    # one frame, between the third and fourth openings of corr1
     supply = -column(data, "isupply")
-    idd = mean_over(time, supply, window["frame_start"], window["frame_start"] + 32 * period)
+    frame_start = nth(opened, 2, "corr1 openings")
+    if abs(after_start - frame_start - 32 * period) > 0.05 * period:
+        raise MeasureError("corr1 openings are not one frame apart")
+    idd = mean_over(time, supply, frame_start, after_start)
+
     ready = column(data, "vready")
     ready_time = first_rise(time, ready, 0.5 * np.max(ready))
     return {
@@ -270,6 +345,76 @@ def bench_system(folder):
         "offset_after_uv": signed_worst(after) * 1e6,
         "glitch_mv": abs(glitch) * 1e3,
         "idd_ua": idd * 1e6,
+    }
+
+
+PLACEMENT_TOLERANCE = 0.05
+
+
+def bench_load_edge(folder):
+    """Offset after a load edge, with windows from the simulated control edges.
+
+    The edge is found in the shunt voltage, and its start must lie lead_busy
+    before a rise of busy, or lead_corr1 before an opening of corr1, within
+    5 % of a clock period. The first window runs from settle after the edge's
+    end, on the clock grid, to count 19 of the frame in which corr1 next
+    closes (rest = 1). Of the hold intervals that start after that window,
+    or after the edge's end with rest = 0, skip are passed over and intervals
+    more are measured, each from corr1 opening to count 19 of the next frame.
+    """
+    data = read_table(folder / "load_edge.dat")
+    window = read_window(folder / "window.txt")
+    time = column(data, "time")
+    error = column(data, "verr")
+    shunt = column(data, "vshunt")
+    period = window["period"]
+
+    # edge in the shunt voltage
+    low, high = shunt[0], np.max(shunt)
+    if high - low < 1e-3:
+        raise MeasureError("no load edge in the run")
+    edge_start = nth(crossings(time, shunt, low + 0.001 * (high - low)), 0, "edge starts")
+    edge_end = nth(crossings(time, shunt, low + 0.999 * (high - low)), 0, "edge ends")
+
+    # placement against the sequencer
+    closed, opened = control_edges(time, column(data, "corr1"))
+    busy_rises, _ = control_edges(time, column(data, "busy"))
+    if "lead_busy" in window:
+        anchors, lead = busy_rises, window["lead_busy"]
+    elif "lead_corr1" in window:
+        anchors, lead = opened, window["lead_corr1"]
+    else:
+        raise MeasureError("window.txt gives no lead_busy or lead_corr1")
+    if not anchors or min(abs(t - edge_start - lead) for t in anchors) > PLACEMENT_TOLERANCE * period:
+        raise MeasureError("the edge does not start where the bench places it")
+
+    windows = []
+    after = edge_end
+    if window["rest"]:
+        grid = nth(opened, 0, "corr1 openings")
+        start = grid + math.ceil((edge_end + window["settle"] - grid) / period - 1e-6) * period
+        stop = min(t for t in closed + [math.inf] if t > start) - 0.5 * period
+        windows.append((start, stop))
+        after = start
+    later = [t for t in opened if t > after]
+    for k in range(int(window["skip"]), int(window["skip"] + window["intervals"])):
+        start = nth(later, k, "corr1 openings after the edge")
+        stop = min(t for t in closed + [math.inf] if t > start) - 0.5 * period
+        windows.append((start, stop))
+
+    means = []
+    for start, stop in windows:
+        if not math.isfinite(stop):
+            raise MeasureError("a hold interval runs past the end of the run")
+        means += period_means(time, error, start, on_grid(start, stop, period), period)
+
+    # frames whose busy pulse had no corr1 pulse
+    skipped = sum(1 for t in busy_rises
+                  if t < windows[-1][1] and not any(t < c < t + 10.5 * period for c in closed))
+    return {
+        "offset_uv": signed_worst(means) * 1e6,
+        "corr1_skipped": skipped,
+        "edge_us": (edge_end - edge_start) * 1e6,
     }
 
 
@@ -315,6 +460,7 @@ BENCHES = {
     "noise": bench_noise,
     "hold": bench_hold,
     "system": bench_system,
+    "load_edge": bench_load_edge,
     "startup": bench_startup,
 }
 
