@@ -7,7 +7,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png pending clean
+.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png datasheet_plots pending clean
 
 all: cosim layout
 
@@ -57,6 +57,11 @@ build/layout/az_core.gds: layout/az_core.tcl layout/op1.tcl layout/hold.tcl
 
 layout_png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/az_core.gds doc/az_core_layout.png 1200
+
+# datasheet plots from the run folders of a sign-off run
+RUNS ?= build/signoff/stayzero
+datasheet_plots:
+	$(PYTHON) tools/datasheet_plots.py $(RUNS)
 
 pending:
 	@cat signoff/pending
