@@ -306,3 +306,53 @@ control lines. The two sides differ by under 1 fF, and the coupling between
 them is 6.7 fF. The extra capacitance only slows the hold by a tenth and lowers
 injection by as much.
 
+
+8 Sequencer and load driver contract
+====================================
+
+8.1 Gain error after an announced edge
+--------------------------------------
+
+With ``blank`` held over a 5 to 70 mV edge, the sequencer skips the correct
+step of that frame as intended (``load_edge.corr1_skipped`` is 1), but the
+rest of that frame carries 128.6 uV of input error at tt on the extracted core
+(``signoff sim signoff/stayzero.toml load_edge --corner tt``). The correction
+held then was made at 5 mV, with 0.1 V out, and OP1's input error at 1.4 V out
+is larger by the output step over OP1's gain there, the same gain error as
+section 6.5. The next correct step takes it out (0.1 uV over the following
+hold intervals). The rows ``load_edge_ramp`` and ``load_edge_step`` therefore
+miss over the skipped frame alone.
+
+The DC input error of OP1 at 70 mV, with its adjust level trimmed for zero
+error at 5 mV, was taken from a scratch deck of op1, bias and fbnet on the
+schematic at tt. It was 94.8 uV as drawn. Three sizing changes were tried:
+
+1. The divider at twice its resistance (units of 20 kohm), so that the driver
+   carries less of its current: 67.0 uV.
+2. The driver at L = 2 um (w=160) for more output resistance: 85.4 uV, and
+   with the load at L = 4 um as well, 59.4 uV together with change 1.
+3. Twice the second-stage current (load w=224 nf=56, driver w=160 l=1) with
+   change 1: 53.8 uV.
+
+The first stage gives about 48 dB in every case (its output moves 14 to 24 mV
+for the 1.3 V output step), and the rest is the driver's gate voltage, which
+must move with the divider's current. Meeting 50 uV at every corner with
+margin needs about 10 dB more, which only a first stage of higher output
+resistance (a cascoded mirror) can give. That is a new topology for the drawn
+OP1 and is not built, so the two rows stay in ``signoff/pending`` with their
+figures, and the sizes are unchanged.
+
+8.2 Constant selects in Icarus
+------------------------------
+
+Icarus stopped with "sorry: constant selects in always_* processes" at the
+second blank synchroniser stage read inside ``always_comb``. The stage is now
+read through a continuous assignment (``blank_synced``).
+
+8.3 Empty router report
+-----------------------
+
+The detailed router leaves ``5_route_drc.rpt`` empty when routing is clean, so
+an empty report could not be told from a missing one. ``flow/seq_figures.py``
+also reads the router's last violation count from ``5_2_route.log`` and fails
+when the two disagree.

@@ -79,9 +79,8 @@ the test or run that covers it. No limit of the specification was eased.
      - T-switches with the midpoint tied to vref while open. The repeat step
        shorts OP2's inputs again, so its inverting input floats only in the
        500 ns gaps. The hold bench runs OP2 on through the next steps.
-     - hold at ff_hot (drift_hot). The hold case with OP2's output forced
-       towards each rail during the hold interval is not built yet and is
-       listed in ``signoff/pending``.
+     - hold at ff_hot (drift_hot), and the project row ``hold_rail_case``
+       with OP2's output forced towards each rail over the hold interval.
    * - 8
      - Each correct step holds about 40 uV rms of white noise, which folds to
        about 240 nV/rtHz at 10 kHz against 41 nV/rtHz in the amplify phase.
@@ -111,12 +110,16 @@ first-cut circuit.
        slewing, so OP2 stores its large input error as an offset for the
        whole hold interval.
      - blocks the offset limit after every load step
-     - still open and listed: -18.7 mV at tt on the schematic. The fix (a
-       second hold that keeps the previous correction, accepted only when
-       OP1's input error stayed small late in the correct step) changes the
-       architecture and is not built yet.
-     - the project row ``hold_load_step`` (hold bench, vin stepped by 65 mV
-       at 46.5 us).
+     - contract: the load driver starts an edge only while ``busy`` is low
+       and holds ``blank`` over it, so that the sequencer skips that frame's
+       correct step (RP9 below). An edge that breaks the contract is still
+       stored for one hold interval (-18.9 mV at tt on the extracted core),
+       listed in ``signoff/pending``, and corrected by the next frame. Only
+       the ping-pong variant, not built, removes it for edges that cannot
+       wait.
+     - the project rows ``hold_load_step`` (hold bench, vin stepped by 65 mV
+       at 46.5 us) and ``hold_load_step_recovery`` (load_edge bench, the next
+       frame's hold interval).
    * - 10
      - A hold bench that starts null OP2 already settled hides a slow null
        loop, because in service null2 closes with out2 at OP1's hold level.
@@ -212,7 +215,16 @@ section 2.
      - A ``blank`` input, held high by the load driver over the edge, makes
        the sequencer skip corr1 in that frame and keep the previous
        correction.
-     - not built yet, listed in ``signoff/pending`` (``blank_input``).
+     - bench ``load_edge`` (sequencer in d_cosim, so ``busy`` and ``blank``
+       are the RTL's): rows ``load_edge_ramp``, ``load_edge_step``,
+       ``hold_load_step_recovery`` and ``load_edge_ramp_unannounced`` at every
+       corner, with ``load_edge_ramp_skips`` showing that corr1 was skipped.
+       The skip works, and the recovery row is met. The two announced rows
+       miss by OP1's gain error over the skipped frame
+       (``doc/design_notes.rst``, section 8.1), and the unannounced ramp
+       misses as expected. All three are listed in ``signoff/pending``. The
+       logic alone is covered by ``seq_bench`` and the planted fault
+       ``blank_window_short``.
    * - RP10
      - A model with one mid-window OP2 gain and a constant adjust ratio misses
        the 9 mV case at ss_cold by 22 to 26 uV.
@@ -239,7 +251,11 @@ section 2.
        by two clocks, but the system bench's windows are fixed times.
      - Every bench window taken from the simulated edges of the switch
        controls.
-     - not built yet, listed in ``signoff/pending`` (``bench_windows``).
+     - ``tools/measure.py`` takes the windows of the system, hold and
+       load_edge benches from the simulated corr1 edges (and busy's for the
+       load edges), with tests in ``tests/test_measure.py``. The reset
+       synchroniser is in ``rtl/az_sequencer.sv``, checked by ``seq_bench``
+       and ``seq_reset``.
 
 5 Results
 =========

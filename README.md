@@ -28,7 +28,7 @@ The block diagram below shows the signal path (top) and the nulling path
                    inp --> OP2 + +
                    inm --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
  bias: constant-gm with start-up --> 2 uA sinks for OP1 and OP2, vref = 4/18 vdd
- az_sequencer (SystemVerilog, 1 MHz): short2, null2, sense1, corr1, ready
+ az_sequencer (SystemVerilog, 1 MHz): short2, null2, sense1, corr1, ready, busy; blank from the load driver
 ```
 
 Each frame runs seven steps: short OP2 (5 clocks), null OP2 (5), store (4),
@@ -176,6 +176,8 @@ The project needs these tools, which the machine image provides:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator 5 and g++ | the sequencer's shared object for d_cosim |
+| Icarus Verilog 13 | the sequencer's self-checking bench and reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) | the sequencer's flow on sky130_fd_sc_hd (`make seq_flow`) |
 | Magic 8.3 | the drawn core (`make layout`), and DRC, LVS extraction and parasitics in `signoff` |
 | Netgen and KLayout | LVS and DRC in `signoff` |
 | Python 3 with the klayout module (`$PYTHON_EXE`) | the layout picture (`make layout_png`) |
@@ -194,7 +196,8 @@ make test
 layout included), runs `signoff run` whole on `signoff/stayzero.toml` and
 `signoff/az_core.toml`, runs `make test` and prints `signoff/pending`. One bench
 at one corner runs with `make typical BENCH=hold` (also `slow`, `fast` and
-`mismatch`). `make crossings` runs each block's shortest bench at six crossings
+`mismatch`). `make seq_bench`, `make seq_reset` and `make seq_flow` run the
+sequencer's bench, reset test and flow alone. `make crossings` runs each block's shortest bench at six crossings
 of the specification's ranges on the schematic, outside CI, and writes
 `doc/crossings.rst`.
 
@@ -217,6 +220,10 @@ below.
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by OP1 and OP2 | `settle_us` |
+| `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
+| `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
+| `seq_reset` (command) | the RTL from unknown registers through reset, Icarus | `unknown_outputs` |
+| `seq_flow` (command) | `flow/seq_flow.sh`: the stock OpenROAD flow on sky130_fd_sc_hd at 1 MHz, then OpenSTA on the routed design at each Liberty corner with a 5 % derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
 
 The loop benches break the loop with Middlebrook's two injections, a series
 voltage source and a shunt current source, so the DC loop stays closed and both
@@ -224,11 +231,16 @@ sides keep their real loads. The amplify-phase benches close the OP1 hold onto a
 bench trim source found by bisection, because an open switch leaves the adjust
 nodes no DC path. Offset is V(inp) - V(inn) of OP1, averaged over each clock
 period of the hold interval, and the worst period is reported with its sign.
+Every window is taken from the simulated edges of corr1 (and of busy for the
+load edges), never from fixed times, because the reset synchroniser moves the
+first counting edge to 4.5 us in the benches.
 
 The planted fault `tests/faults/op2_adjust_sense.patch` wires OP2's adjust pair
 with OP1's sense, and `signoff run` must see it fail the phase margin of the null
 OP2 loop. The planted layout fault `tests/faults/hold_inner_via.patch` leaves
 out the via stack from the p-side inner hold switch to its capacitors, and LVS
-of az_core must fail. The project's tests (`make test`) check the measurements against
+of az_core must fail. The planted logic fault
+`tests/faults/blank_window_short.patch` ends the blank window one count early,
+and `seq_bench` must count errors. The project's tests (`make test`) check the measurements against
 signals with known answers and check the adjust-tail headroom at ss_cold.
 Design failures met on the way are kept in `doc/design_notes.rst`.
