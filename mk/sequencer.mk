@@ -48,9 +48,9 @@ VVP       ?= vvp
 
 .PHONY: seq_bench seq_reset seq_flow
 
-seq_bench seq_reset: %: verif/%.sv rtl/az_sequencer.sv
+seq_bench seq_reset: %: verif/%.sv verif/seq_dut.svh rtl/az_sequencer.sv
 	mkdir -p $(SEQ_RUN)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SEQ_RUN)/$@.vvp verif/$@.sv rtl/az_sequencer.sv
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I verif -o $(SEQ_RUN)/$@.vvp verif/$@.sv rtl/az_sequencer.sv
 	$(VVP) -n $(SEQ_RUN)/$@.vvp
 
 seq_flow:

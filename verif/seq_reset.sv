@@ -12,30 +12,7 @@ module seq_reset;
   localparam int MinChecks   = 2 * (HeldClocks + AfterClocks);
 
   // Every register of the sequencer starts at x, and so do rst_n and blank.
-  logic clk;
-  logic rst_n;
-  logic blank;
-  logic short2;
-  logic null2;
-  logic sense1;
-  logic corr1;
-  logic ready;
-  logic busy;
-
-  az_sequencer dut (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .blank (blank),
-      .short2(short2),
-      .null2 (null2),
-      .sense1(sense1),
-      .corr1 (corr1),
-      .ready (ready),
-      .busy  (busy)
-  );
-
-  initial clk = 1'b0;
-  always #(Half) clk = ~clk;
+  `include "seq_dut.svh"
 
   //----------------------------------------------------------------------------
   // Unknown count
