@@ -7,7 +7,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png datasheet_plots pending clean
+.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png datasheet_plots error_budget pending clean
 
 all: cosim layout
 
@@ -62,6 +62,12 @@ layout_png: layout
 RUNS ?= build/signoff/stayzero
 datasheet_plots:
 	$(PYTHON) tools/datasheet_plots.py $(RUNS)
+
+# error budget from the model bench's runs of a sign-off run
+error_budget:
+	$(PYTHON) model/budget.py $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss_cold \
+	    $(RUNS)/spec/model/ff_hot > doc/error_budget.rst.new
+	mv doc/error_budget.rst.new doc/error_budget.rst
 
 pending:
 	@cat signoff/pending

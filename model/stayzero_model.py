@@ -1,0 +1,272 @@
+# -----------------------------------------------------------------------------
+# stayzero_model.py  residual offset, gain error and noise of stayzero
+# -----------------------------------------------------------------------------
+"""Equations of the auto-zero model.
+
+Voltages are in volts, times in seconds and charges in coulombs. Input-referred
+offsets follow the hold bench: the residual is V(inp) - V(fb) of OP1 over the
+hold interval, so a slope s = de/dV of an adjust sweep carries its own sign and
+k = 1/|s| is the adjust ratio, about 19 in mid window.
+
+The model's residual is compared with the transistors' offset_uv as that figure
+is made: the residual is a constant plus a ramp (droop of hold1), it is averaged
+over each whole clock period from the opening of corr1 to the end of the hold
+interval, and the period mean of largest magnitude is kept with its sign.
+"""
+
+import math
+
+import numpy as np
+
+
+class ModelError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Frame timing
+# -----------------------------------------------------------------------------
+
+CLOCK = 1e-6
+FRAME = 32 * CLOCK
+CLOSED = 4.5e-6                 # null2 and corr1 are each closed 4.5 us
+HOLD = 27.5e-6                  # corr1 opens at count 24 and closes at 51.5
+NULL_TO_CORRECT = 14e-6         # null2 opens at count 10, corr1 at count 24
+
+
+# -----------------------------------------------------------------------------
+# Adjust pairs
+# -----------------------------------------------------------------------------
+
+def _monotonic(levels, offsets):
+    levels = np.asarray(levels, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if levels.size < 3 or levels.shape != offsets.shape:
+        raise ModelError("adjust sweep needs three or more matching points")
+    order = np.argsort(levels)
+    levels, offsets = levels[order], offsets[order]
+    steps = np.diff(offsets)
+    if not (np.all(steps < 0) or np.all(steps > 0)):
+        raise ModelError("adjust sweep is not monotonic")
+    return levels, offsets
+
+
+def hold_level(levels, offsets, offset):
+    """Hold voltage V at which the adjust sweep e(V) gives the input offset.
+
+    e(V_hold) = offset, solved by linear interpolation of the sweep.
+    """
+    levels, offsets = _monotonic(levels, offsets)
+    if offsets[0] > offsets[-1]:
+        levels, offsets = levels[::-1], offsets[::-1]
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise ModelError(f"offset {offset * 1e3:.3f} mV lies outside the adjust range "
+                         f"{offsets[0] * 1e3:.3f} to {offsets[-1] * 1e3:.3f} mV")
+    return float(np.interp(offset, offsets, levels))
+
+
+def adjust_slope(levels, offsets, level):
+    """Local slope s = de/dV of the adjust sweep at a hold voltage.
+
+    k = 1/|s| is the adjust ratio, about 19 in mid window.
+    """
+    levels, offsets = _monotonic(levels, offsets)
+    if not levels[0] <= level <= levels[-1]:
+        raise ModelError(f"hold level {level:.3f} V lies outside the sweep")
+    return float(np.interp(level, levels, np.gradient(offsets, levels)))
+
+
+def level_for_offset_ratio(levels, offsets, ratio, side):
+    """Hold voltage on one side of the window where |s| falls to ratio of its peak.
+
+    side is -1 for the low end of the window and +1 for the high end.
+    """
+    levels, offsets = _monotonic(levels, offsets)
+    slope = np.abs(np.gradient(offsets, levels))
+    peak = int(np.argmax(slope))
+    if side < 0:
+        part = slice(0, peak + 1)
+    else:
+        part = slice(peak, len(levels))
+    candidates = levels[part][slope[part] >= ratio * slope[peak]]
+    return float(candidates.min() if side < 0 else candidates.max())
+
+
+# -----------------------------------------------------------------------------
+# Residual terms
+# -----------------------------------------------------------------------------
+
+def injection(charge_p, charge_n, c_hold, slope):
+    """Input offset left by the charge that each hold side takes when it opens.
+
+    e_inj = (Q_p - Q_n) / C_hold / k, with 1/k taken as the signed slope s.
+    """
+    return (charge_p - charge_n) / c_hold * slope
+
+
+def droop(current_p, current_n, time, c_hold, slope):
+    """Input offset from leakage of the two hold sides after a time.
+
+    e_droop = (I_p - I_n) t / C_hold / k.
+    """
+    return (current_p - current_n) * time / c_hold * slope
+
+
+def finite_gain(out_levels, inputs_needed, hold1, hold2):
+    """Input that OP2 needs to hold OP1's level, against its own null level.
+
+    e_gain = V_in2(V_hold1) - V_in2(V_hold2), from one DC sweep of OP2's
+    transfer with its hold frozen at V_hold2.
+    """
+    out_levels, inputs_needed = np.asarray(out_levels, dtype=float), np.asarray(inputs_needed, dtype=float)
+    order = np.argsort(out_levels)
+    out_levels, inputs_needed = out_levels[order], inputs_needed[order]
+    for level in (hold1, hold2):
+        if not out_levels[0] <= level <= out_levels[-1]:
+            raise ModelError(f"OP2 output level {level:.3f} V lies outside its transfer sweep")
+    return float(np.interp(hold1, out_levels, inputs_needed) - np.interp(hold2, out_levels, inputs_needed))
+
+
+def time_constant(crossover, slope_there, slope_here):
+    """Time constant of a nulling loop at another hold level.
+
+    tau = 1 / (2 pi f_c), and f_c scales with the adjust slope, so a loop
+    measured at slope s0 runs at f_c s / s0 where the slope is s.
+    """
+    return abs(slope_there / slope_here) / (2 * math.pi * crossover)
+
+
+def settling(start, closed, tau):
+    """First-order bound of the error left by one nulling step.
+
+    e_settle = V_start exp(-t_closed / tau).
+    """
+    return start * math.exp(-closed / tau)
+
+
+def step_remainder(freq, loop_gain, time, points=200001):
+    """Share of a step that a loop has still to remove after a time.
+
+    The error of a loop to a step is g(t), the step response of 1/(1 + T):
+    g(t) = 1 + (2/pi) int_0^inf (Re[1/(1 + T(jw))] - 1) sin(w t) / w dw.
+    The result is g(t) less the loop's static error, 1/(1 + T) at the lowest
+    frequency, which the finite-gain term already holds.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain)
+    if freq.size < 10 or np.any(np.diff(freq) <= 0):
+        raise ModelError("loop gain needs ten or more rising frequencies")
+    omega = 2 * math.pi * freq
+    below = np.real(1 / (1 + loop_gain)) - 1
+    grid = np.geomspace(omega[0], omega[-1], points)
+    curve = np.interp(np.log(grid), np.log(omega), below)
+    x = grid * time
+    integral = np.trapezoid(curve * np.sin(x) / grid, grid)
+    # below the first frequency the curve is flat and sin(x) ~ x
+    first = omega[0] * time
+    integral += below[0] * (first - first ** 3 / 18)
+    return 1 + 2 / math.pi * integral - (1 + below[0])
+
+
+def op2_residual(charge_p, charge_n, current_p, current_n, c_hold, slope2, time=NULL_TO_CORRECT):
+    """OP2's own offset when corr1 opens, passed on to OP1.
+
+    e_op2 = ((Q_p - Q_n) + (I_p - I_n) t) / C_hold / k2 on hold2, from null2
+    opening to corr1 opening: OP2 nulls OP1 to the input that it needs itself.
+    """
+    return injection(charge_p, charge_n, c_hold, slope2) + droop(current_p, current_n, time, c_hold, slope2)
+
+
+# -----------------------------------------------------------------------------
+# Residual over the hold interval
+# -----------------------------------------------------------------------------
+
+def period_means(constant, ramp, hold=HOLD, period=CLOCK):
+    """Means of e(t) = constant + ramp t over each whole period of the hold."""
+    count = int(math.floor(hold / period + 1e-9))
+    if count < 1:
+        raise ModelError("hold interval shorter than one period")
+    middles = (np.arange(count) + 0.5) * period
+    return constant + ramp * middles
+
+
+def signed_worst(values):
+    """Value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ModelError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def residual(terms, ramp, hold=HOLD, period=CLOCK):
+    """Model offset as the hold bench reports it.
+
+    e(t) = sum of the constant terms + ramp t from corr1 opening, averaged over
+    each clock period of the hold interval, signed worst of those means.
+    """
+    return signed_worst(period_means(sum(terms.values()), ramp, hold, period))
+
+
+# -----------------------------------------------------------------------------
+# Gain error
+# -----------------------------------------------------------------------------
+
+def gain_error(ratio, closed_loop_gain, nominal=20.0):
+    """Gain error split into the divider's ratio error and 1/(A1 beta).
+
+    The divider gives 1/beta = 1/ratio, the loop gives G = (1/beta) / (1 + 1/(A1 beta)).
+    Returns (ratio part, loop part, total), each relative to the nominal gain.
+    """
+    if ratio <= 0 or closed_loop_gain <= 0:
+        raise ModelError("gain and divider ratio must be positive")
+    ideal = 1 / ratio
+    return ideal / nominal - 1, closed_loop_gain / ideal - 1, closed_loop_gain / nominal - 1
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+def noise_bandwidth(crossover):
+    """Noise bandwidth of a first-order nulling loop: NBW = pi/2 f_c."""
+    return math.pi / 2 * crossover
+
+
+def sampled_variance(op1_white, op2_white, crossover_correct, crossover_null):
+    """Variance held on the input each frame.
+
+    sigma^2 = (e1^2 + e2^2) NBW_correct + e2^2 NBW_null: the correct step
+    samples OP1 and OP2 together, and OP2's own null sample is passed on.
+    """
+    return ((op1_white ** 2 + op2_white ** 2) * noise_bandwidth(crossover_correct)
+            + op2_white ** 2 * noise_bandwidth(crossover_null))
+
+
+def folded_density(variance, frequency, hold=HOLD, frame=FRAME):
+    """One-sided density of a sample held for t_hold of every frame.
+
+    S(f) = 2 sigma^2 t_hold^2 / T_frame sinc^2(pi f t_hold).
+    """
+    x = math.pi * frequency * hold
+    sinc = 1.0 if x == 0 else math.sin(x) / x
+    return math.sqrt(2 * variance / frame) * hold * abs(sinc)
+
+
+def total_density(amplify, folded):
+    return math.hypot(amplify, folded)
+
+
+# -----------------------------------------------------------------------------
+# Agreement with the transistors
+# -----------------------------------------------------------------------------
+
+def agreement(cases, threshold):
+    """Worst |model - transistors| over cases whose transistor offset is at least threshold.
+
+    cases holds (model, transistors) pairs in volts. Fewer than two cases above
+    the threshold give no agreement at all.
+    """
+    compared = [(model, measured) for model, measured in cases if abs(measured) >= threshold]
+    if len(compared) < 2:
+        raise ModelError(f"only {len(compared)} case(s) reach {threshold * 1e6:.0f} uV")
+    return max(abs(model - measured) for model, measured in compared), len(compared)
