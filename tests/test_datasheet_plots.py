@@ -207,8 +207,8 @@ def test_model_hook(folder):
     (run / plots.MODEL_FILE).write_text(json.dumps({"other": 1}))
     with pytest.raises(PlotError, match=plots.MODEL_FOLDED_FIELD):
         plots.model_folded_noise([folder], CORNERS)
-    (run / plots.MODEL_FILE).write_text(json.dumps({plots.MODEL_FOLDED_FIELD: 240.0}))
-    assert plots.model_folded_noise([folder], CORNERS) == {"tt": [240.0]}
+    (run / plots.MODEL_FILE).write_text(json.dumps({plots.MODEL_SECTION: {plots.MODEL_FOLDED_FIELD: 240e-9}}))
+    assert plots.model_folded_noise([folder], CORNERS)["tt"] == pytest.approx([240.0])
 
 
 # -----------------------------------------------------------------------------
@@ -255,6 +255,6 @@ def test_main_fails_on_unknown_corner(folder, tmp_path):
 def test_main_reads_the_model_estimate(folder, tmp_path, capsys):
     run = folder / "spec" / plots.MODEL_BENCH / "tt"
     run.mkdir(parents=True)
-    (run / plots.MODEL_FILE).write_text(json.dumps({plots.MODEL_FOLDED_FIELD: 240.0}))
+    (run / plots.MODEL_FILE).write_text(json.dumps({plots.MODEL_SECTION: {plots.MODEL_FOLDED_FIELD: 240e-9}}))
     assert plots.main(["datasheet_plots.py", "--doc", str(tmp_path / "doc"), str(folder)]) == 0
-    assert f"model tt: {plots.MODEL_FOLDED_FIELD} = 240" in capsys.readouterr().out
+    assert "model tt: folded_nv = 240" in capsys.readouterr().out

@@ -46,7 +46,8 @@ LOOP_BENCHES = ["loop_signal", "loop_null1", "loop_null2", "loop_vref"]
 # field names are not settled, so the file and the field are named here once.
 MODEL_BENCH = "model"
 MODEL_FILE = "model.json"
-MODEL_FOLDED_FIELD = "vn_folded_nv"
+MODEL_SECTION = "noise"
+MODEL_FOLDED_FIELD = "folded_v_rthz"
 
 
 class PlotError(Exception):
@@ -219,7 +220,7 @@ def model_folded_noise(folders, corners):
         if not file.is_file():
             raise PlotError(f"{file}: missing")
         try:
-            value = float(json.loads(file.read_text())[MODEL_FOLDED_FIELD])
+            value = float(json.loads(file.read_text())[MODEL_SECTION][MODEL_FOLDED_FIELD]) * 1e9
         except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
             raise PlotError(f"{file}: no {MODEL_FOLDED_FIELD} ({error})") from None
         if not math.isfinite(value) or value <= 0:
@@ -342,7 +343,7 @@ def draw_noise(found, folded, path):
         lines.append(f"noise {label}: vn_10k_nv = {at:.4g}")
         line, = axis.loglog(freq, density, linewidth=0.9, label=f"{label}, {at:.1f} at 10 kHz")
         for value in folded.get(corner, []):
-            lines.append(f"model {corner}: {MODEL_FOLDED_FIELD} = {value:.4g}")
+            lines.append(f"model {corner}: folded_nv = {value:.4g}")
             axis.axhline(value, color=line.get_color(), linewidth=0.9, linestyle=":",
                          label=f"{corner} model, folded, {value:.0f}")
     axis.axhline(NOISE_LIMIT_NV, color="red", linewidth=0.8, linestyle="--")
