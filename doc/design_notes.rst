@@ -356,3 +356,67 @@ The detailed router leaves ``5_route_drc.rpt`` empty when routing is clean, so
 an empty report could not be told from a missing one. ``flow/seq_figures.py``
 also reads the router's last violation count from ``5_2_route.log`` and fails
 when the two disagree.
+
+9 Model
+=======
+
+The figures of this section are from ``signoff sim signoff/stayzero.toml model
+--corner C``, with OP1 and both hold networks as drawn and extracted.
+
+9.1 OP1 clipping in the shifted hold cases
+------------------------------------------
+
+The first cases shifted OP1 by up to 15.5 mV at a 5 mV shunt. Where the
+correct step had to pull OP1's output down, OP1 clipped at ground and did not
+settle within the step, and the case at -15.5 mV gave -388 uV at ss_cold
+against a model of a few microvolts. The model follows small-signal settling
+only, so each case now runs at the shunt level that keeps OP1 off the rail
+(70 mV when the correct step moves the output down). The 9 mV budget case at
+5 mV in that direction still clips, and the model does not follow it.
+
+9.2 OP1's offset against its output level
+-----------------------------------------
+
+At 0.1 V out OP1's output stage has little gain, so OP1's input error moves by
+tens of microvolts for each millivolt of output, and an adjust sweep taken
+with a plain 5 mV shunt clipped at ground for positive offsets. The sweep now
+holds the output at 20 times the shunt with a secant search on a series
+source, so each point is the offset at the output level of the hold case.
+
+9.3 First-order settling
+------------------------
+
+The plan's settling term V_start exp(-t_closed / tau) with tau = 1/(2 pi f_c)
+predicted 33 uV at ss_cold where the transistors settle within 1 uV, because
+the loops are not first order near their crossover. The settling terms now
+come from the step response of the loop gain that loop_null1 and loop_null2
+measure. The first-order figure is kept in ``model.json`` for comparison.
+
+9.4 Threshold shift as input offset
+-----------------------------------
+
+A delvto shift on OP2's input device acts as 1.02 times itself as an input
+offset at ff_hot (1.006 at ss_cold). Taking it as exactly one moved hold2 by
+6 mV and the finite-gain term by 4 uV. OP2's hold level for each case now comes
+from a null operating point with the shift applied, and its transfer is swept
+with the shifted device.
+
+9.5 Slow DC sweeps
+------------------
+
+Every point of a DC sweep that holds the bias block fell back to gmin stepping,
+whatever itl2 or gmin was set to. ``.options gminsteps=3`` made those decks
+three times faster, with results within 20 nV.
+
+9.6 What the model leaves out
+-----------------------------
+
+The remaining difference of 4.9 uV at ff_hot is a slow tail of the correct
+step: the DC solution of the whole correct loop gives 39.9 uV, while the
+transient sits at 45.4 uV at the end of the step and is still moving. The
+injection and droop of OP1's hold are taken from the ``hold`` cell alone, not
+from the hold drawn inside az_core. OP2's finite-gain term is -11.1 uV at
+ff_hot against its 8 uV share of the residual budget, and the total stays
+within the 50 uV limit, so the project row on that term is judged at tt. The
+folded noise is 302 to 394 nV/rtHz against the 240 nV/rtHz of the plan,
+because OP2's white noise is 52 nV/rtHz.

@@ -86,9 +86,11 @@ the test or run that covers it. No limit of the specification was eased.
        about 240 nV/rtHz at 10 kHz against 41 nV/rtHz in the amplify phase.
      - degrades margin, not gated (the specification reads the amplify-phase
        figure)
-     - The folded term is budgeted and will be printed by the model at every
-       corner.
-     - the model, not built yet (listed in ``signoff/pending``).
+     - The folded term is budgeted, and the model prints the amplify-phase,
+       folded and total noise at every corner.
+     - bench ``model`` at every corner and ``doc/error_budget.rst``: 302 to
+       394 nV/rtHz folded at 10 kHz, above the 240 nV/rtHz of the plan,
+       because OP2's white noise is 52 nV/rtHz.
 
 2 Cases from the second reading
 ===============================
@@ -231,8 +233,12 @@ section 2.
      - OP2's term from a DC sweep of OP2's transfer, hold levels from a DC
        sweep of each adjust pair, agreement judged only where the residual is
        well above 15 uV.
-     - not built yet, listed in ``signoff/pending`` (``model`` and
-       ``model_op2_term``).
+     - bench ``model``: OP2's term from a DC sweep of its transfer with the
+       hold frozen, hold levels and adjust ratios from DC sweeps of both
+       adjust pairs, and ``model_agreement`` at every corner over the hold
+       cases of at least 30 uV (0.30, 0.44 and 4.94 uV at tt, ss_cold and
+       ff_hot). ``tests/test_model.py`` shows that a model predicting zero
+       fails the row.
    * - RP11
      - After an edge right after corr1 opens, OP2 rails and ``out`` moves by
        1.3 V for most of the hold interval, and unmatched coupling of 0.4 fF
@@ -262,8 +268,7 @@ section 2.
 
 The covering runs above are part of ``signoff run signoff/stayzero.toml``,
 ``signoff run signoff/az_core.toml``, ``make crossings`` and ``make test``, and
-their figures are in the README's table of results. Benches that hold az_core or
-the hold network simulate the extraction of the drawn cells. The model, the
-sequencer's own bench, reset test and flow, the ``blank`` input and the bench
-windows from simulated edges are not built yet, so the rows that they cover
-are listed in ``signoff/pending``.
+their figures are in the README's table of results and in
+``doc/datasheet.rst``. Benches that hold az_core or the hold network simulate
+the extraction of the drawn cells. Rows that are still missed are listed in
+``signoff/pending`` with their figures.

@@ -1,0 +1,877 @@
+====================
+stayzero datasheet
+====================
+
+1 Description
+=============
+
+stayzero is an in-the-loop auto-zero shunt amplifier IP for SKY130. OP1
+amplifies a low-side shunt voltage of 5 to 70 mV by 20 into 10 pF and is never
+taken out of the signal path. A second amplifier, OP2, nulls its own offset and
+then OP1's in every 32 us frame of a 1 MHz clock. Each correction is stored
+differentially on 5 pF MIM hold capacitors and acts through an adjust pair of
+about 1/20 of the main transconductance, so an error on a hold capacitor reaches
+the input divided by 20. The IP is the sense amplifier of an industrial load
+driver, whose open-load detection needs microvolt offset while the part keeps
+measuring.
+
+The block diagram below shows the signal path at the top, the nulling path
+below it, and the sequencer with the load driver's handshake (``busy`` and
+``blank``).
+
+::
+
+ shunt --Rs-- inp -------------+----------------> az_core +-------------------------+
+                               |            inp ----------+ + OP1 (PMOS in, Miller) +-- out --+-- 10 pF
+                               |            inn ----------+ -   adjp   adjn         |         |
+                               |                          +-----+-------+-----------+         |
+                               |                     hold1 (corr1): holdp <- adjin, holdn <- vref
+ ref (shunt ground) -- fbnet: inn = out / 20 (19 + 1 units of res_high_po) <-----------------+
+                               |
+             insw: short2 connects OP2 inm to inp, sense1 connects it to inn
+                               |
+                   inp --> OP2 + +
+                   inm --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
+ bias: constant-gm with start-up --> 2 uA sinks for OP1 and OP2, vref = 4/18 vdd
+
+                    +--------------------------+
+ clk (1 MHz) ------>|                          |--> short2, null2, sense1, corr1 (to stayzero)
+ rst_n ------------>|  az_sequencer            |--> ready
+ blank (driver) --->|  (SystemVerilog)         |--> busy (to the load driver and the ADC)
+                    +--------------------------+
+
+The analog blocks are SPICE subcircuits in ``ip/``, and the sequencer is
+``rtl/az_sequencer.sv``. OP1 with its adjust pair and its hold network is drawn
+as the cell ``az_core``, and OP2's hold network is drawn as the cell ``hold``.
+
+2 Pins
+======
+
+The top level of the analog blocks, ``stayzero``, has the pins given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``inp``
+     - input
+     - shunt voltage, 5 to 70 mV above ``vss``
+   * - ``ref``
+     - input
+     - shunt ground, bottom of the feedback divider
+   * - ``out``
+     - output
+     - 20 times the shunt voltage, 0.1 to 1.4 V into 10 pF
+   * - ``short2``
+     - input
+     - closes OP2's inverting input onto ``inp`` (high closes)
+   * - ``null2``
+     - input
+     - closes OP2's own hold (high closes)
+   * - ``sense1``
+     - input
+     - closes OP2's inverting input onto OP1's inverting input (high closes)
+   * - ``corr1``
+     - input
+     - closes OP1's hold onto OP2's output (high closes)
+   * - ``vdd``
+     - supply
+     - 1.7 to 1.9 V
+   * - ``vss``
+     - supply
+     - ground
+
+The sequencer ``az_sequencer`` has the pins given in the table below. Its four
+switch outputs drive the inputs of the same name on ``stayzero``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - 1 MHz clock, rising edges start the steps of a frame
+   * - ``rst_n``
+     - input
+     - reset, asserted low asynchronously, released through two flip-flops
+   * - ``blank``
+     - input
+     - high while a load edge and its settling are in progress, driven by the
+       load driver and synchronised by two flip-flops
+   * - ``short2``
+     - output
+     - short OP2's inputs, high in steps 7, 1, 2 and 3
+   * - ``null2``
+     - output
+     - null OP2, high in step 2
+   * - ``sense1``
+     - output
+     - sense OP1's input error, high in steps 4, 5 and 6
+   * - ``corr1``
+     - output
+     - correct OP1, high in step 5 unless ``blank`` skips it
+   * - ``ready``
+     - output
+     - high from the start of the fourth frame after reset, and stays high
+   * - ``busy``
+     - output
+     - high over the sense and correct steps (counts 14 to 24)
+
+3 Operating conditions
+======================
+
+The IP is specified and characterised over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage ``vdd``
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Shunt voltage at ``inp``
+     - 5
+     -
+     - 70
+     - mV
+   * - Load capacitance at ``out``
+     -
+     - 10
+     -
+     - pF
+   * - Sequencer clock
+     -
+     - 1
+     -
+     - MHz
+
+The benches feed the shunt voltage through 100 ohm and 1 pF, and drive every
+switch control and ``blank`` through 1 kohm with 1 ns edges. They run at the
+three corners in the table below. Mismatch rows use fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 26
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Poly resistors and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 125 C
+     - low
+
+4 Electrical characteristics
+============================
+
+Every bench that holds ``az_core`` or ``hold`` simulates the capacitance-only
+extraction of the drawn cell, while op2, insw, fbnet and bias are simulated from
+their SPICE netlists with estimated wire loads between the blocks. That source
+is called extracted core below, although ``signoff`` labels such a mixed
+netlist schematic. A bench that holds neither drawn cell is called schematic.
+
+The figures come from the two runs in the table below, made on the present
+design. The plots are drawn from the run folders of run A by
+``make datasheet_plots`` (``tools/datasheet_plots.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Run
+     - Command
+     - Covers
+   * - A
+     - ``signoff run signoff/stayzero.toml``
+     - every bench at every corner, the model, the sequencer's bench, reset
+       test and flow, the planted faults
+   * - B
+     - ``signoff run signoff/az_core.toml``
+     - DRC, LVS, extraction, drawn core alone
+
+The electrical characteristics are given in the table below. The worst value is
+taken over corners, inputs and samples, and is left as measured. Rows without a
+limit are printed only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 10 18 12 14
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run, bench
+   * - Input offset after auto-zero, worst over the hold interval
+     - 3 sigma of 10 samples, 5 and 70 mV, every corner
+     - +-50 uV
+     - 11.7 uV at ss_cold, 5 mV
+     - extracted core
+     - A, hold
+   * - Offset drift over one hold interval
+     - ff_hot, 3 sigma of 10 samples, 5 and 70 mV
+     - +-20 uV
+     - 0.22 uV at ff_hot, 5 mV
+     - extracted core
+     - A, hold
+   * - Offset of the drawn core after one correct-and-hold frame
+     - 3 sigma of 10 samples, 5 mV, every corner
+     - +-50 uV
+     - 12.0 uV at ss_cold, 5 mV
+     - extracted core
+     - B, hold
+   * - Closed-loop -3 dB bandwidth
+     - gain 20 into 10 pF, 5 and 70 mV
+     - at least 200 kHz
+     - 1088 kHz at ss_cold, 5 mV
+     - extracted core
+     - A, ac
+   * - Closed-loop gain at 10 Hz
+     - 5 and 70 mV, every corner
+     - none
+     - 19.30 at ff_hot, 5 mV (19.99 at most)
+     - extracted core
+     - A, ac
+   * - Phase margin of the signal loop
+     - 5 and 70 mV
+     - at least 50 deg
+     - 61.7 deg at ff_hot, 70 mV
+     - extracted core
+     - A, loop_signal
+   * - Phase margin of the null OP2 loop
+     - null OP2 step
+     - at least 50 deg
+     - 81.1 deg at ff_hot
+     - extracted core
+     - A, loop_null2
+   * - Phase margin of the correct OP1 loop
+     - correct OP1 step
+     - at least 50 deg
+     - 60.2 deg at ff_hot
+     - extracted core
+     - A, loop_null1
+   * - Phase margin of the vref buffer
+     - loaded by both holds, either hold closed
+     - at least 50 deg
+     - 62.3 deg at ff_hot, hold 1 closed
+     - extracted core
+     - A, loop_vref
+   * - Null OP2, correct OP1 and vref loops negative at DC
+     - every corner
+     - 1
+     - 1
+     - extracted core
+     - A, loop_null2, loop_null1, loop_vref
+   * - Input noise density at 10 kHz, amplify phase, estimate from .noise
+     - every corner
+     - at most 60 nV/rtHz
+     - 39.0 nV/rtHz at ff_hot
+     - extracted core
+     - A, noise
+   * - Supply current, mean over one frame
+     - tt, 1.8 V, 27 C, 5 and 70 mV, 2 samples
+     - at most 150 uA
+     - 67.9 uA at tt, 5 mV
+     - extracted core
+     - A, system
+   * - Supply current, mean over one frame, at the other corners
+     - 5 and 70 mV, 2 samples
+     - none
+     - 38.7 to 45.3 uA at ss_cold, 101.3 to 109.9 uA at ff_hot
+     - extracted core
+     - A, system
+   * - Whole circuit, offset after the third cycle, tt
+     - 5 and 70 mV, 2 samples
+     - +-50 uV
+     - 0.96 uV at tt, 70 mV
+     - extracted core
+     - A, system
+   * - Whole circuit, offset after the third cycle, every corner
+     - 5 and 70 mV, 2 samples
+     - +-50 uV
+     - 4.53 uV at ff_hot, 5 mV
+     - extracted core
+     - A, system
+   * - Offset at tt, stretch goal
+     - 5 and 70 mV, 2 samples
+     - +-15 uV
+     - 0.96 uV at tt, 70 mV
+     - extracted core
+     - A, system
+   * - Whole circuit, offset before nulling
+     - 5 and 70 mV, 2 samples, every corner
+     - none
+     - -216 to 2053 uV
+     - extracted core
+     - A, system
+   * - ``ready`` rises after the release of ``rst_n`` at 2 us
+     - every corner
+     - none
+     - 100.5 us
+     - extracted core
+     - A, system
+   * - Bias start-up from a 10 us supply ramp, to 2 %
+     - every corner
+     - at most 20 us
+     - 14.2 us at ss_cold
+     - schematic (bias loaded by OP1 and OP2)
+     - A, startup
+   * - Bias current of each sink
+     - every corner
+     - none
+     - 1.34 uA at ss_cold, 2.00 uA at tt, 3.18 uA at ff_hot
+     - schematic
+     - A, startup
+   * - vref
+     - every corner
+     - none
+     - 0.375 V at ss_cold, 0.397 V at tt, 0.419 V at ff_hot
+     - schematic
+     - A, startup
+   * - Offset with a 9 mV threshold shift on one OP2 input device
+     - ss_cold, 5 mV
+     - +-50 uV
+     - 4.3 uV
+     - extracted core
+     - A, hold
+   * - Offset with OP1 and OP2 offsets 9 mV apart, either sign
+     - ss_cold, 5 mV
+     - +-50 uV
+     - 11.0 uV
+     - extracted core
+     - A, hold
+   * - The same at ff, 125 C, 1.7 V
+     - ff_hot at 1.7 V, 5 mV
+     - +-50 uV
+     - -24.0 uV
+     - extracted core
+     - A, hold
+   * - Offset with OP2's output pulled to either rail over the hold interval
+     - ff_hot, 5 mV
+     - +-50 uV
+     - 3.1 uV
+     - extracted core
+     - A, hold
+   * - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens
+     - ff_hot
+     - +-50 uV
+     - 35.6 uV
+     - extracted core
+     - A, hold
+   * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
+     - tt
+     - +-50 uV
+     - -18862 uV, not met
+     - extracted core
+     - A, hold
+   * - Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before
+       busy rises, blank high until 3 us after it
+     - every corner
+     - +-50 uV
+     - 139.3 uV at ss_cold, not met (128.6 uV at tt, 31.8 uV at ff_hot)
+     - extracted core
+     - A, load_edge
+   * - Correct steps skipped by blank over that ramped edge
+     - every corner
+     - 1
+     - 1
+     - extracted core
+     - A, load_edge
+   * - The same edge as a 1 ns step
+     - every corner
+     - +-50 uV
+     - 139.3 uV at ss_cold, not met (128.6 uV at tt, 31.9 uV at ff_hot)
+     - extracted core
+     - A, load_edge
+   * - Offset over the next frame's hold interval after a step 0.5 us
+       before corr1 opens, blank low
+     - every corner
+     - +-50 uV
+     - 2.82 uV at ff_hot
+     - extracted core
+     - A, load_edge
+   * - Offset after the ramped edge with blank low
+     - every corner
+     - +-50 uV
+     - -1169.5 uV at ss_cold, not met
+     - extracted core
+     - A, load_edge
+   * - Correct steps skipped over the ramped edge with blank low
+     - every corner
+     - 0
+     - 0
+     - extracted core
+     - A, load_edge
+   * - Model against transistors on residual offset, over the hold cases of
+       at least 30 uV
+     - every corner
+     - at most 15 uV
+     - 4.94 uV at ff_hot (0.30 at tt, 0.44 at ss_cold)
+     - model against extracted core
+     - A, model
+   * - Model: OP2's finite-gain residual, OP1 and OP2 offsets 9 mV apart
+     - tt
+     - +-8 uV (its share of the residual budget)
+     - -4.36 uV
+     - model
+     - A, model
+   * - Sequencer bench against its reference model, errors
+     - Icarus, fixed seed
+     - 0
+     - 0
+     - RTL
+     - A, seq_bench
+   * - Outputs unknown after reset
+     - Icarus
+     - 0
+     - 0
+     - RTL
+     - A, seq_reset
+   * - Setup and hold slack, slow Liberty corner, 5 % derate
+     - sky130_fd_sc_hd, 1 MHz
+     - at least 0 ns
+     - 297.34 ns and 0.83 ns
+     - routed layout
+     - A, seq_flow
+   * - Setup and hold slack, fast Liberty corner, 5 % derate
+     - sky130_fd_sc_hd, 1 MHz
+     - at least 0 ns
+     - 298.87 ns and 0.10 ns
+     - routed layout
+     - A, seq_flow
+   * - Routing violations
+     -
+     - 0
+     - 0
+     - routed layout
+     - A, seq_flow
+
+The noise row is the amplify-phase density from ``.noise``, as the
+specification states. ngspice has no periodic noise analysis, and devices are
+silent in transient, so the folded sampling noise of the clocked circuit is an
+estimate of the model from ``.noise`` of OP1 and OP2 and the loop benches'
+crossovers: 302 to 394 nV/rtHz at 10 kHz, 304 to 396 nV/rtHz in total (section
+5).
+
+The closed-loop response at every corner is shown below (run A, ``ac``). The
+dashed line marks the 200 kHz limit.
+
+.. figure:: datasheet_response.png
+
+   Closed-loop gain from the shunt to ``out``, amplify phase, extracted core.
+
+The loop gains at tt are shown below (run A). Each is measured with
+Middlebrook's two injections and ``tools/measure.py``'s ``loop_gain``.
+
+.. figure:: datasheet_loops.png
+
+   Loop gain of the signal loop, the correct OP1 loop, the null OP2 loop and
+   the vref buffer at tt, extracted core.
+
+The input noise density at every corner is shown below (run A), with the
+model's folded estimate at each corner as a dotted line.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density, amplify phase, from ``.noise``, extracted core.
+
+The offset of the whole circuit over the first frames is shown below (run A).
+Each point is the mean of V(inp) - V(inn) over one clock period, and the grey
+bands are the correct steps.
+
+.. figure:: datasheet_offset.png
+
+   Offset of the whole circuit at tt, 5 and 70 mV, two mismatch samples each.
+
+The offset before and after nulling and the output glitch of every system run
+are shown below (run A).
+
+.. figure:: datasheet_system.png
+
+   Whole circuit, offset before nulling and after the third cycle, and the
+   output glitch of the fourth correct step, two mismatch samples at 5 and
+   70 mV at every corner.
+
+5 Error budget
+==============
+
+The error budget is the model's table of residual-offset terms at each
+corner against 50 uV, with the gain error and the noise. ``make
+error_budget`` generates it from the model bench's runs of run A into
+``doc/error_budget.rst`` (the stayzero error budget), and the table of terms
+is repeated below in uV at the input, for OP1 and OP2 offsets 9 mV apart at a
+5 mV shunt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+     - Share
+   * - OP2 finite gain
+     - -4.36
+     - -3.63
+     - -11.08
+     - 8
+   * - Settling of the correct OP1 step
+     - -0.02
+     - 0.50
+     - -0.02
+     - 1
+   * - Settling of the null OP2 step, passed on
+     - -0.03
+     - -0.21
+     - -0.01
+     - 1
+   * - Injection on hold1 after dummies
+     - 0.22
+     - 0.16
+     - 0.11
+     - 5
+   * - OP2 residual, injection and droop on hold2
+     - -0.62
+     - -0.48
+     - -0.70
+     - 5
+   * - Droop of hold1 over the hold interval
+     - -0.29
+     - -0.25
+     - -0.41
+     - 5
+   * - Total
+     - -5.09
+     - -3.89
+     - -12.09
+     - 25
+
+OP2's finite gain leaves more than its share at ff_hot, where OP2's gain is
+lowest, and every total stays within the 50 uV limit. The small-signal gain of
+the amplify phase is 0.87 %, 0.50 % and 3.51 % low at tt, ss_cold and ff_hot
+with 0.1 V out (model, from the ac bench at DC), and the divider's ratio is
+exact. Each correct step nulls the whole input error at the output level of
+that moment, so the gain error acts only on changes of the input between
+correct steps (section 6.6).
+
+6 Timing
+========
+
+6.1 Frame
+---------
+
+A frame is 32 clocks. Counts are clocks from the rising edge that starts the
+frame. The steps and the switches that each closes are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 12 10 10 10 10 10
+
+   * - Step
+     - Name
+     - Counts
+     - short2
+     - null2
+     - sense1
+     - corr1
+     - busy
+   * - 1
+     - short OP2
+     - 0 to 5
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 2
+     - null OP2
+     - 5 to 10
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 3
+     - store
+     - 10 to 14
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 4
+     - sense OP1
+     - 14 to 19
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - 5
+     - correct OP1
+     - 19 to 24
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+   * - 6
+     - store
+     - 24 to 28
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 7
+     - repeat
+     - 28 to 32
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+
+A switch opens on the rising edge that starts a step and closes on the falling
+edge half a clock later, so every transition is break-before-make by 500 ns and
+``short2`` and ``sense1`` are never closed together. A switch that stays closed
+across a step boundary does not move. ``null2`` is closed from count 5.5 to 10
+and ``corr1`` from count 19.5 to 24, 4.5 us each. OP1's correction is held from
+count 24 to count 19.5 of the next frame, 27.5 us.
+
+6.2 busy
+--------
+
+``busy`` is a registered output. It rises on the rising edge that starts count
+14 and falls on the rising edge that starts count 24, together with the opening
+of ``corr1``, so it is high for 10 us of every frame. It marks the part of the
+frame in which a load edge would be stored as offset and in which ``out``
+carries the glitch of section 7.
+
+6.3 blank
+---------
+
+``blank`` passes through a two-flop synchroniser. The rising edges that start
+counts 12 to 19 each see the synchronised value, which ``blank`` set at the
+rising edge two clocks earlier (counts 10 to 17). If any of these eight edges
+sees it high, ``corr1`` stays open through step 5 of that frame, and OP1 keeps
+the previous correction for one more hold interval. The sense step and OP2's own
+null run as usual. A skipped frame costs the droop of one more hold interval
+(0.22 uV at ff_hot, 3 sigma, run A), so ``blank`` may stay high for many
+frames.
+
+6.4 ready
+---------
+
+``ready`` rises on the rising edge that starts count 0 of the fourth frame after
+reset, 98 clocks after the first rising edge past the release of ``rst_n``, and
+stays high until the next reset. In the system bench ``rst_n`` is released at
+2 us and ``ready`` rises at 100.5 us at every corner (run A).
+
+6.5 Reset
+---------
+
+``rst_n`` is asserted low asynchronously. It clears the two reset flip-flops at
+once and, through them, every other register, so every switch opens and
+``busy`` and ``ready`` fall without a clock. The release passes through the two
+flip-flops, so counting starts two clocks after the first rising edge past the
+release. In the system bench that edge is at 2.5 us, and count 0 of the first
+frame is at 4.5 us. A release of ``rst_n`` within the recovery time of the reset
+flip-flops before a rising edge can move every later time by one clock, so a
+bench or a controller must take its windows from ``busy`` or from the switch
+controls and never from fixed times.
+
+6.6 Load driver contract
+------------------------
+
+A change of the shunt voltage inside the correct step is stored as offset for a
+whole hold interval. The load driver and the ADC that reads ``out`` must
+therefore keep the rules below.
+
+* The load driver starts an edge only while ``busy`` is low.
+* The load driver holds ``blank`` high from the start of the edge until the
+  shunt voltage has settled.
+* An ADC that reads ``out`` does not sample while ``busy`` is high.
+
+An edge that breaks the contract is corrected by the next frame, so its error
+lasts one hold interval. A 5 to 70 mV step 0.5 us before ``corr1`` opens leaves
+-18862 uV over that interval at tt and at most 2.82 uV over the next one at
+every corner (run A, hold and load_edge).
+Only the ping-pong variant, which is not built, would remove that limit for
+edges that cannot wait, such as a short-circuit turn-off.
+
+7 Output glitch
+===============
+
+When ``corr1`` closes, OP2's output, which has run open-loop through the sense
+step at OP2's own hold level, shares its charge with the 5 pF hold. The hold
+jumps by a part of 20 (Vos1 - Vos2), and the correct OP1 loop pulls it back
+within the step. ``out`` therefore carries a glitch in every correct step, whose
+size follows the offset difference of the two amplifiers and so differs from
+sample to sample. At 5 mV input OP1 can reach ground and must recover within the
+step.
+
+The system bench prints the peak deviation of ``out`` in the fourth correct
+step (``glitch_mv``), from half a clock before ``corr1`` closes until it opens,
+against the mean of the clock before. The figures of run A at every corner are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Corner
+     - Shunt
+     - glitch_mv, samples 1 and 2
+   * - tt
+     - 5 mV
+     - 31.98 and 3.70
+   * - tt
+     - 70 mV
+     - 41.71 and 6.87
+   * - ss_cold
+     - 5 mV
+     - 28.80 and 0.05
+   * - ss_cold
+     - 70 mV
+     - 35.58 and 3.13
+   * - ff_hot
+     - 5 mV
+     - 44.89 and 21.78
+   * - ff_hot
+     - 70 mV
+     - 71.40 and 31.13
+
+The glitch lies inside the correct step, which ``busy`` covers. In every system
+run of run A the clock-period mean of OP1's input error in the last clock
+before the fourth ``corr1`` opens is within 1.8 uV of its mean in the first
+clock of the hold interval, so OP1 has recovered within the step.
+
+8 Layout
+========
+
+The drawn core contains OP1 with its adjust pair, the hold switches and the
+hold capacitors. It is drawn by Magic Tcl scripts with the kit's device
+generators and explicit wiring. OP1's input pair is common-centroid with end
+dummies inside a guard ring, and the two hold sides are mirror images with
+their capacitor units interleaved in one row. The hold nodes lie under a vss
+sheet on m5 and between vss guards on m4, away from the control lines, ``out``
+and ``adjin``.
+
+The drawn cells and the sequencer's block are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 18 36
+
+   * - Cell
+     - Size
+     - Area
+     - Run
+   * - ``az_core``
+     - 392.3 x 107.5 um
+     - 0.042 mm2
+     - B
+   * - ``hold``
+     - 304.7 x 35.6 um
+     - 0.011 mm2
+     - B
+   * - ``az_sequencer``
+     - 70 x 70 um die
+     - 975 um2 of cells after synthesis
+     - A, seq_flow
+
+``az_core`` passes DRC in KLayout and Magic with no violation, and LVS in netgen
+with 65 devices and 9 ports matched. Its capacitance-only extraction has
+1938 fF of wiring. The planted fault that leaves out the via stack from the
+p-side inner hold switch to its capacitors fails LVS, as it must (run B). The
+layout is shown below.
+
+.. figure:: az_core_layout.png
+
+   ``az_core`` as drawn (``make layout_png``).
+
+9 Not met
+=========
+
+The rows that are not met are given in the table below, from
+``signoff/pending``. Every other row of the specification and of the project
+is met in runs A and B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Item
+     - Figure
+     - Reason
+   * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
+       (``hold_load_step``)
+     - -18862 uV at tt (run A)
+     - The step breaks the load driver contract of section 6.6. OP1 is still
+       slewing when ``corr1`` opens, and the correct step stores its input
+       error as offset for that hold interval. The next frame takes it out
+       (at most 2.82 uV, ``hold_load_step_recovery``, run A). Only the
+       ping-pong variant, which is not built, removes it for edges that cannot
+       wait.
+   * - Edge right after corr1 opens, at the corners other than ff_hot
+     - 132.6 uV at tt (``signoff sim signoff/stayzero.toml hold --corner tt
+       --samples 0``), 145.1 uV at ss_cold and 62 to 169 uV at the crossings
+       on the schematic (``make crossings``)
+     - OP1's gain at 1.4 V out is only 78 to 83 dB with the divider on its
+       output, and the gain error stays until the next correct step. An OP1
+       with more gain is not built. The row itself is judged at ff_hot, where
+       it is met (35.6 uV, run A).
+   * - Ramped edge with ``blank`` high (``load_edge_ramp``)
+     - 128.6 uV at tt and 139.3 uV at ss_cold, met at ff_hot (31.8 uV),
+       run A
+     - The correction made at 5 mV is kept over the rest of the frame whose
+       correct step ``blank`` skipped, and OP1's input error at 1.4 V out is
+       that much larger. The next correct step takes it out. Three sizing
+       attempts left 54 to 67 uV at tt on the schematic, and a first stage of
+       higher gain is not built.
+   * - Step edge with ``blank`` high (``load_edge_step``)
+     - 128.6 uV at tt and 139.3 uV at ss_cold, met at ff_hot (31.9 uV),
+       run A
+     - the same gain error as ``load_edge_ramp``
+   * - Ramped edge with ``blank`` low (``load_edge_ramp_unannounced``)
+     - -888.0 uV at tt, -1169.5 uV at ss_cold and -707.3 uV at ff_hot,
+       run A
+     - An expected miss. The ramp runs through the correct step, which stores
+       OP1's lag for one hold interval. Only the ping-pong variant, which is not
+       built, removes it.

@@ -61,6 +61,18 @@ The top level `stayzero` has the ports given in the table below.
 | `short2`, `null2`, `sense1`, `corr1` | input | switch controls from the sequencer, high closes |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
 
+The sequencer has the ports given in the table below. Its full timing and the
+load driver's contract are in `doc/datasheet.rst`, section 6.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | 1 MHz clock |
+| `rst_n` | input | reset, asserted low asynchronously and released through two flip-flops, so counting starts two clocks after the first edge past its release |
+| `blank` | input | high from the load driver while a load edge and its settling are in progress; synchronised by two flip-flops, it skips corr1 in any frame in which it was high at a clock from count 12 to count 19, and the previous correction is kept |
+| `short2`, `null2`, `sense1`, `corr1` | output | switch controls, break-before-make by half a clock |
+| `ready` | output | high from the end of the third complete frame after reset |
+| `busy` | output | high from the rising edge that starts the sense step (count 14) to the one that opens corr1 (count 24); the load driver starts its edges only while it is low, and an ADC avoids sampling while it is high |
+
 ### Drawn core
 
 The core (OP1 with its adjust pair, the hold switches and the hold capacitors)
@@ -113,17 +125,23 @@ and samples is given.
 | Phase margin, correct OP1 loop | at least 50 deg | 60.2 deg | ff_hot | loop_null1 | extracted core |
 | Input noise at 10 kHz, amplify phase, estimate from .noise | at most 60 nV/rtHz | 39.0 nV/rtHz | ff_hot | noise | extracted core |
 | Whole circuit, offset after the third cycle, tt, 2 samples | +-50 uV | 0.95 uV | tt, 70 mV | system | extracted core |
-| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | 4.37 uV | ff_hot, 5 mV | system | extracted core |
+| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | 4.53 uV | ff_hot, 5 mV | system | extracted core |
 | Whole circuit, offset before nulling (printed only) | none | -216 to 2053 uV | | system | extracted core |
 | Offset at tt, stretch goal (printed only) | +-15 uV | 0.95 uV | tt, 70 mV | system | extracted core |
 | Supply current, tt, mean over one frame | at most 150 uA | 67.9 uA | tt, 5 mV | system | extracted core |
 | Bias start-up from a 10 us supply ramp, to 2 % | at most 20 us | 14.2 us | ss_cold | startup | schematic (bias loaded by OP1 and OP2) |
-| Model against transistors on residual offset | at most 15 uV | not built | | model | |
-| Sequencer bench, reset test, slack and routing | 0 errors, no negative slack | not built | | seq_bench, seq_reset, seq_flow | |
+| Model against transistors on residual offset, hold cases of at least 30 uV | at most 15 uV | 4.94 uV | ff_hot | model | model against extracted core |
+| Sequencer bench against its reference model | 0 errors | 0 | | seq_bench | RTL, Icarus |
+| Outputs unknown after reset | 0 | 0 | | seq_reset | RTL, Icarus |
+| Setup and hold slack, slow Liberty corner (ss, 100 C, 1.60 V), 5 % derate | at least 0 ns | 297.34 and 0.83 ns | | seq_flow | routed sky130_fd_sc_hd |
+| Setup and hold slack, fast Liberty corner (ff, -40 C, 1.95 V), 5 % derate | at least 0 ns | 298.87 and 0.10 ns | | seq_flow | routed sky130_fd_sc_hd |
+| Routing violations | 0 | 0 | | seq_flow | routed sky130_fd_sc_hd |
 
 The noise row is the amplify-phase density from `.noise`, as the specification
-states. ngspice has no periodic noise analysis, and the folded noise of the
-clocked circuit is left to the model, which is not built yet.
+states. ngspice has no periodic noise analysis, so the folded sampling noise of
+the clocked circuit is the model's estimate: 302 to 394 nV/rtHz at 10 kHz, and
+304 to 396 nV/rtHz in total. The model's error budget is `doc/error_budget.rst`,
+and the datasheet is `doc/datasheet.rst`.
 
 The same run prints the figures below, which no row of the specification
 bounds.
@@ -132,7 +150,7 @@ bounds.
 |---|---|---|---|---|
 | Output glitch in the correct step of the fourth frame (`glitch_mv`) | 3.7 to 41.7 mV | 0.05 to 35.6 mV | 21.8 to 71.4 mV | system |
 | Supply current, mean over one frame (`idd_ua`) | 60.5 to 67.9 uA | 38.7 to 45.3 uA | 101.3 to 109.9 uA | system |
-| `ready` rises at (`ready_us`) | 98.5 us | 98.5 us | 98.5 us | system |
+| `ready` rises at (`ready_us`), reset released at 2 us | 100.5 us | 100.5 us | 100.5 us | system |
 | Bias current of each sink (`ib1_ua`, `ib2_ua`) | 2.00 uA | 1.34 uA | 3.18 uA | startup |
 | vref (`vref_v`) | 0.397 V | 0.375 V | 0.419 V | startup |
 
@@ -149,6 +167,13 @@ The project adds the rows below from the design reviews
 | Offset with OP2's output pulled to either rail over the hold interval | +-50 uV | 3.1 uV | ff_hot, 5 mV | hold | extracted core |
 | Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens | +-50 uV | 35.6 uV | ff_hot | hold | extracted core |
 | Offset after a 5 to 70 mV load step 0.5 us before corr1 opens | +-50 uV | -18.9 mV, not met | tt | hold | extracted core |
+| Offset over the next frame's hold interval after that step, blank low | +-50 uV | 2.82 uV | ff_hot | load_edge | extracted core |
+| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank over it | +-50 uV | 139.3 uV, not met (128.6 at tt, 31.8 at ff_hot) | ss_cold | load_edge | extracted core |
+| Correct steps skipped by blank over that edge | 1 | 1 | every corner | load_edge | extracted core |
+| The same edge as a 1 ns step | +-50 uV | 139.3 uV, not met (128.6 at tt, 31.9 at ff_hot) | ss_cold | load_edge | extracted core |
+| The ramped edge with blank low, through a correct step | +-50 uV | -1170 uV, not met (expected) | ss_cold | load_edge | extracted core |
+| Correct steps skipped over that edge with blank low | 0 | 0 | every corner | load_edge | extracted core |
+| Model: OP2's finite-gain residual, 9 mV offset difference, against its budget share | +-8 uV | -4.36 uV | tt | model | model |
 
 The drawn core alone is judged by `signoff run signoff/az_core.toml`, whose row
 is given below. Its bench is the hold bench, with the core as drawn and
@@ -221,6 +246,7 @@ below.
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by OP1 and OP2 | `settle_us` |
 | `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
+| `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and six transistor hold cases | `agreement_uv`, `cases_compared`, `model_*` (model figures) |
 | `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
 | `seq_reset` (command) | the RTL from unknown registers through reset, Icarus | `unknown_outputs` |
 | `seq_flow` (command) | `flow/seq_flow.sh`: the stock OpenROAD flow on sky130_fd_sc_hd at 1 MHz, then OpenSTA on the routed design at each Liberty corner with a 5 % derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
@@ -235,12 +261,25 @@ Every window is taken from the simulated edges of corr1 (and of busy for the
 load edges), never from fixed times, because the reset synchroniser moves the
 first counting edge to 4.5 us in the benches.
 
+The model (`model/stayzero_model.py`) gives the residual offset as the sum of
+injection, droop, OP2's finite gain, the settling of each nulling step and
+OP2's own residual, and adds the gain error and the folded sampling noise. Its
+command bench (`model/bench.py`) takes every parameter at the corner from small
+benches of the same netlists (the hold alone, DC sweeps of OP2's transfer and
+of both adjust pairs, the loop benches, `.noise` of OP1 and OP2, the amplify
+phase at DC) and compares the model with transistor hold cases whose residual
+is at least 30 uV. `make error_budget` writes `doc/error_budget.rst` from the
+model's runs of a sign-off run.
+
 The planted fault `tests/faults/op2_adjust_sense.patch` wires OP2's adjust pair
 with OP1's sense, and `signoff run` must see it fail the phase margin of the null
 OP2 loop. The planted layout fault `tests/faults/hold_inner_via.patch` leaves
 out the via stack from the p-side inner hold switch to its capacitors, and LVS
 of az_core must fail. The planted logic fault
 `tests/faults/blank_window_short.patch` ends the blank window one count early,
-and `seq_bench` must count errors. The project's tests (`make test`) check the measurements against
+and `seq_bench` must count errors. The planted fault
+`tests/faults/op2_short_mirror.patch` draws OP2's mirror at L = 1 um, and the
+model's OP2 finite-gain term must leave its 8 uV share of the residual budget
+at tt (row `model_finite_gain`). The project's tests (`make test`) check the measurements against
 signals with known answers and check the adjust-tail headroom at ss_cold.
 Design failures met on the way are kept in `doc/design_notes.rst`.
