@@ -342,7 +342,8 @@ def draw_noise(found, folded, path):
         freq, density, at = noise_density(run)
         lines.append(f"noise {label}: vn_10k_nv = {at:.4g}")
         line, = axis.loglog(freq, density, linewidth=0.9, label=f"{label}, {at:.1f} at 10 kHz")
-        for value in folded.get(corner, []):
+        # the model runs with and without hold cases give the same noise
+        for value in sorted(set(folded.get(corner, []))):
             lines.append(f"model {corner}: folded_nv = {value:.4g}")
             axis.axhline(value, color=line.get_color(), linewidth=0.9, linestyle=":",
                          label=f"{corner} model, folded, {value:.0f}")
