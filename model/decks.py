@@ -52,6 +52,17 @@ def head(title, header, netlist):
     return f"* {title}\n.include {header}\n.include {netlist}\n"
 
 
+def supply(vin, source="{vin}"):
+    """Supply, the shunt through 100 ohm and 1 pF, and the bias block."""
+    shunt = source.format(vin=vin)
+    return f"""vsupply vdd 0 {{vdd}}
+vshunt  shunt 0 {shunt}
+rsource shunt inp 100
+csource inp 0 1p
+
+xbias   ib1 ib2 vref vdd 0 bias"""
+
+
 def project_deck(deck, header, netlist, params, extra=()):
     """A bench of the project as signoff runs it, with its cell includes dropped.
 
@@ -133,12 +144,7 @@ def sweep_op1(header, netlist, vin, levels_up, levels_down):
 
     return head("OP1 adjust sweep, input offset against hold voltage", header, netlist) + f"""
 {FAST_DC}
-vsupply vdd 0 {{vdd}}
-vshunt  shunt 0 {vin}
-rsource shunt inp 100
-csource inp 0 1p
-
-xbias   ib1 ib2 vref vdd 0 bias
+{supply(vin)}
 vtrack  core_inp inp 0
 xcore   core_inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb     out fb 0 0 fbnet
@@ -192,12 +198,7 @@ def null_op2(header, netlist, vin, shifts, sweep):
     lines += ["alter vdiff dc = 0", shift_loop(shifts, ["op", "echo \"shift $shift $&v(out2)\" >> shift.txt"])]
     return head("OP2 null, input offset against hold voltage", header, netlist) + f"""
 {FAST_DC}
-vsupply vdd 0 {{vdd}}
-vshunt  shunt 0 {vin}
-rsource shunt inp 100
-csource inp 0 1p
-
-xbias   ib1 ib2 vref vdd 0 bias
+{supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
 vdiff   inp inm 0
 xop2    inp inm out2 out2 vref ib2 vdd 0 op2
@@ -237,12 +238,7 @@ def transfer_op2(header, netlist, vin, runs):
         ]
     return head("OP2 transfer, input needed at each output level", header, netlist) + f"""
 {FAST_DC}
-vsupply vdd 0 {{vdd}}
-vshunt  shunt 0 {vin}
-rsource shunt inp 100
-csource inp 0 1p
-
-xbias   ib1 ib2 vref vdd 0 bias
+{supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
 xop2    inp inm out2 adjp vref ib2 vdd 0 op2
 vadj    adjp 0 0.4
@@ -321,12 +317,7 @@ def amplify(header, netlist, vin, trim):
     return head("amplify phase, gain at DC and input noise", header, netlist) + f"""
 * KLU gives wrong .noise results, so the Sparse solver is used
 .options sparse
-vsupply vdd 0 {{vdd}}
-vshunt  shunt 0 dc {vin} ac 1
-rsource shunt inp 100
-csource inp 0 1p
-
-xbias   ib1 ib2 vref vdd 0 bias
+{supply(vin, "dc {vin} ac 1")}
 xcore   inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb     out fb 0 0 fbnet
 cload   out 0 10p
@@ -373,12 +364,7 @@ def noise_op2(header, netlist, vin):
     return head("OP2 input noise in the null step", header, netlist) + f"""
 * KLU gives wrong .noise results, so the Sparse solver is used
 .options sparse
-vsupply vdd 0 {{vdd}}
-vshunt  shunt 0 {vin}
-rsource shunt inp 100
-csource inp 0 1p
-
-xbias   ib1 ib2 vref vdd 0 bias
+{supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
 vnoise  inm inp dc 0 ac 1
 xop2    inp inm out2 holdp holdn ib2 vdd 0 op2
