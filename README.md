@@ -189,7 +189,7 @@ the specification is met there. The thinnest margins are 58.5 deg in the signal
 loop at ss, -40 C, 1.7 V with poly and MIM low, and 43.8 uV with OP1 and OP2
 offsets 9 mV apart at ss, 125 C, 1.7 V.
 
-A whole CI run in a fresh clone took 615 s on 8 cores, with an empty HOME. What is not met or
+A whole CI run in a fresh clone took 953 s on 8 cores, with an empty HOME. What is not met or
 not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 3 Use
