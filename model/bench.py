@@ -27,6 +27,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import decks  # noqa: E402
 import stayzero_model as model  # noqa: E402
 from decks import VIN_HIGH, VIN_LOW  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError, column, density_at, loop_gain, mean_over, read_table  # noqa: E402
 
 
@@ -75,31 +76,13 @@ def simulate(folder, name, text):
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else result.returncode})")
 
 
-def figures(text, source):
-    """'name = value' lines of a measurement script."""
-    values = {}
-    for line in text.splitlines():
-        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not found:
-            raise BenchError(f"{source}: unparsed line '{line}'")
-        try:
-            value = float(found.group(2))
-        except ValueError:
-            raise BenchError(f"{source}: unparsed line '{line}'") from None
+def measured(bench, folder):
+    """Figures of one of the project's bench measurements (tools/measure.py)."""
+    values = measure.BENCHES[bench](folder)
+    for name, value in values.items():
         if not math.isfinite(value):
-            raise BenchError(f"{source}: {found.group(1)} is not finite")
-        values[found.group(1)] = value
-    if not values:
-        raise BenchError(f"{source}: no figures")
+            raise BenchError(f"measure.py {bench} {folder.name}: {name} is not finite")
     return values
-
-
-def measure_script(bench, folder):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), bench, str(folder)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"measure.py {bench} {folder.name}: {result.stderr.strip()}")
-    return figures(result.stdout, f"measure.py {bench}")
 
 
 # -----------------------------------------------------------------------------
@@ -443,7 +426,7 @@ def loop_crossover(folder, name, header, netlist):
     """Crossover, margin and loop gain of one of the project's loop benches."""
     deck = ROOT / "benches" / f"{name}.sp"
     simulate(folder, name, decks.project_deck(deck, header, netlist, {"vin": VIN_LOW}))
-    values = measure_script("loop", folder)
+    values = measured("loop", folder)
     if "ugf_khz" not in values or values.get("dc_loop_sign") != 1:
         raise BenchError(f"{name}: loop has no crossover or the wrong sense")
     return values["ugf_khz"] * 1e3, values["pm_deg"], loop_data(folder)
@@ -457,7 +440,7 @@ def hold_case(folder, header, netlist, case):
         extra = (["* bench-only extra charge on hold2p just after null2 opens"]
                  + decks.extra_charge("hold2p", case["extra"], decks.EXTRA_TIME) + [""])
     simulate(folder, "hold", decks.project_deck(ROOT / "benches" / "hold.sp", header, netlist, params, extra))
-    return measure_script("hold", folder)["offset_uv"] * 1e-6
+    return measured("hold", folder)["offset_uv"] * 1e-6
 
 
 def run(folder, header, netlist, vdd, with_cases):

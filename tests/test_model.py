@@ -291,11 +291,21 @@ def test_hold_alone_without_a_column_fails(tmp_path):
         bench.hold_alone(tmp_path / "hold_alone.dat", 1)
 
 
-def test_figures_of_a_measurement_script():
-    assert bench.figures("offset_uv = -12.5\ndrift_uv = 0.3\n", "hold") == {"offset_uv": -12.5, "drift_uv": 0.3}
-    for text in ("offset_uv = nan\n", "offset_uv: 3\n", "offset_uv = 1e\n", ""):
-        with pytest.raises(bench.BenchError):
-            bench.figures(text, "hold")
+def test_figures_of_a_bench_measurement():
+    values = bench.measured("hold", CASES.parent / "measure" / "clean")
+    assert values["offset_uv"] == pytest.approx(2.40625, abs=1e-3)
+    assert values["drift_uv"] == pytest.approx(-1.15625, abs=1e-3)
+
+
+def test_figure_that_is_not_finite_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(bench.measure.BENCHES, "hold", lambda folder: {"offset_uv": float("nan")})
+    with pytest.raises(bench.BenchError):
+        bench.measured("hold", tmp_path)
+
+
+def test_garbled_bench_data_fails():
+    with pytest.raises(MeasureError):
+        bench.measured("hold", CASES.parent / "measure" / "garbled_row")
 
 
 def test_project_deck_takes_the_cells_from_signoff():
