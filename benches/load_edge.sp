@@ -35,28 +35,11 @@ csource inp   0 1p
 xdut  inp 0 out short2 null2 sense1 corr1 vdd 0 stayzero
 cload out 0 10p
 
-* clock, reset and blank, blank through the load driver's 1 kohm
-vclk   clk     0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-vrstn  rst_n   0 pwl(0 0 2u 0 2.001u {vdd})
+* sequencer, blank high from the edge's start until settle after its end
+.include sequencer.inc
 vblank blank_s 0 pwl(0 0 {tcount(frame, count)} 0 {tcount(frame, count) + 1n} {blank * vdd}
 +                    {tcount(frame, count) + ramp + settle} {blank * vdd}
 +                    {tcount(frame, count) + ramp + settle + 1n} 0)
-rblank blank_s blank 1k
-cblank blank   0 5f
-
-* sequencer
-aseq_in  [blank rst_n clk] [blank_d rst_n_d clk_d] seq_in
-aseq     [blank_d rst_n_d clk_d] [busy_d ready_d corr1_d sense1_d null2_d short2_d] seq
-aseq_out [short2_d null2_d sense1_d corr1_d ready_d busy_d] [short2_o null2_o sense1_o corr1_o ready busy] seq_out
-.model seq_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model seq     d_cosim simulation="$ROOT/build/cosim/az_sequencer_cosim.so"
-.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-
-* switch controls through 1 kohm
-rshort2 short2_o short2 1k
-rnull2  null2_o  null2  1k
-rsense1 sense1_o sense1 1k
-rcorr1  corr1_o  corr1  1k
 rbusy   busy     0      100k
 
 * The edge's lead is taken against busy rising (anchor 0) or corr1 opening
