@@ -388,19 +388,21 @@ def bench_load_edge(folder):
     if not anchors or min(abs(t - edge_start - lead) for t in anchors) > PLACEMENT_TOLERANCE * period:
         raise MeasureError("the edge does not start where the bench places it")
 
+    def hold_end(start):
+        """Count 19 of the frame in which corr1 next closes after start."""
+        return min(t for t in closed + [math.inf] if t > start) - 0.5 * period
+
     windows = []
     after = edge_end
     if window["rest"]:
         grid = nth(opened, 0, "corr1 openings")
         start = grid + math.ceil((edge_end + window["settle"] - grid) / period - 1e-6) * period
-        stop = min(t for t in closed + [math.inf] if t > start) - 0.5 * period
-        windows.append((start, stop))
+        windows.append((start, hold_end(start)))
         after = start
     later = [t for t in opened if t > after]
     for k in range(int(window["skip"]), int(window["skip"] + window["intervals"])):
         start = nth(later, k, "corr1 openings after the edge")
-        stop = min(t for t in closed + [math.inf] if t > start) - 0.5 * period
-        windows.append((start, stop))
+        windows.append((start, hold_end(start)))
 
     means = []
     for start, stop in windows:
