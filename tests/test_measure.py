@@ -124,6 +124,51 @@ def test_dc_sign_both_ways():
     assert measure.dc_sign(-loop) == -1
 
 
+# -----------------------------------------------------------------------------
+# DC gain in service
+# -----------------------------------------------------------------------------
+
+def gain_sweep(gain, out_mid=1.4, offset=12e-6):
+    output = out_mid + np.array([-0.02, 0.0, 0.02])
+    return output, offset + (output - out_mid) / gain
+
+
+def test_dc_gain_of_known_amplifier():
+    output, error = gain_sweep(2e5)
+    assert measure.dc_gain(output, error) == pytest.approx(2e5, rel=1e-6)
+
+
+def test_dc_gain_sweep_in_either_direction():
+    output, error = gain_sweep(1e5)
+    assert measure.dc_gain(output[::-1], error[::-1]) == pytest.approx(1e5, rel=1e-6)
+
+
+def test_dc_gain_of_wrong_sign_fails():
+    output, error = gain_sweep(1e5)
+    with pytest.raises(MeasureError):
+        measure.dc_gain(output, -error)
+
+
+def test_dc_gain_without_error_change_fails():
+    with pytest.raises(MeasureError):
+        measure.dc_gain([1.38, 1.4, 1.42], [5e-6, 5e-6, 5e-6])
+
+
+def test_gain_bench_in_decibels(tmp_path):
+    output, error = gain_sweep(10 ** (106 / 20), out_mid=0.1)
+    write_table(tmp_path / "gain.dat", ["v(v-sweep)", "vout", "verr"],
+                [[0.004, 0.005, 0.006], output, error])
+    figures = measure.bench_gain(tmp_path)
+    assert figures["a1_db"] == pytest.approx(106.0, abs=0.01)
+    assert figures["out_v"] == pytest.approx(0.1)
+
+
+def test_gain_bench_garbled_fails(tmp_path):
+    (tmp_path / "gain.dat").write_text("v(v-sweep) vout verr\n0.004 0.08 1e-6\n0.005 garbled 2e-6\n")
+    with pytest.raises(MeasureError):
+        measure.bench_gain(tmp_path)
+
+
 def test_noise_density_at_ten_kilohertz():
     white = 40e-9
     corner = 2e3

@@ -276,6 +276,32 @@ def bench_loop(folder):
     return figures
 
 
+def dc_gain(output, error):
+    """Gain from the change of input error between the ends of a DC sweep.
+
+    The loop holds out = A (v(inp) - v(fb)) + constant, so A is the output's
+    change over the input error's change, positive for negative feedback.
+    """
+    output = np.asarray(output)
+    error = np.asarray(error)
+    if output.size < 2:
+        raise MeasureError("fewer than two DC points")
+    change = error[-1] - error[0]
+    if change == 0:
+        raise MeasureError("input error does not change over the sweep")
+    gain = (output[-1] - output[0]) / change
+    if gain <= 0:
+        raise MeasureError(f"input error moves with the output (gain {gain:.3g})")
+    return gain
+
+
+def bench_gain(folder):
+    data = read_table(folder / "gain.dat")
+    output = column(data, "vout")
+    gain = dc_gain(output, column(data, "verr"))
+    return {"a1_db": 20 * math.log10(gain), "out_v": float(np.median(output))}
+
+
 def bench_noise(folder):
     data = read_table(folder / "noise.dat")
     density = column(data, "inoise_spectrum")
@@ -458,6 +484,7 @@ def bench_startup(folder):
 
 BENCHES = {
     "ac": bench_ac,
+    "gain": bench_gain,
     "loop": bench_loop,
     "noise": bench_noise,
     "hold": bench_hold,

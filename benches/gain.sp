@@ -1,0 +1,55 @@
+* gain: open-loop DC gain of OP1 in service, gain 20 into 10 pF, amplify phase
+*------------------------------------------------------------------------------
+* gain.sp  OP1's DC gain from its input error at two output levels
+*------------------------------------------------------------------------------
+.include ../ip/bias.spice
+.include ../ip/op1.spice
+.include ../ip/hold.spice
+.include ../ip/az_core.spice
+.include ../ip/fbnet.spice
+.include ../ip/op2.spice
+
+.param vin=0.005
+.param step=1m
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+
+* supply and shunt
+vsupply    vdd   0 {vdd}
+vshunt     shunt 0 dc {vin}
+rsource    shunt inp 100
+csource    inp   0 1p
+
+* core, divider and load
+xbias ib1 ib2 vref vdd 0 bias
+xcore inp fb out adjin vref corr1 ib1 vdd 0 az_core
+xfb   out fb 0 0 fbnet
+cload out 0 10p
+
+* OP2 takes its bias as in stayzero and is not used otherwise
+xop2  inp inp out2 vref vref ib2 vdd 0 op2
+
+* The correction hold is closed onto the trim source below, because an open
+* switch leaves the adjust nodes no DC path.
+vadjin  adjin   0 0.4
+vcorr1  corr1_d 0 {vdd}
+rcorr1  corr1_d corr1 1k
+
+* DC trim at vin
+.include trim_op1.inc
+
+* sweep ends, one step either side of vin
+.csparam shunt_low={vin-step}
+.csparam shunt_high={vin+step}
+.csparam shunt_step={step}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* input error at three shunt levels, the trim held
+dc vshunt $&shunt_low $&shunt_high $&shunt_step
+let verr = v(inp) - v(fb)
+let vout = v(out)
+wrdata gain.dat vout verr
+.endc
+.end
