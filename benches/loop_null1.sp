@@ -62,6 +62,7 @@ alter vshort2 dc = 0
 alter vsense1 dc = $supply
 op
 echo "out2_v = $&v(out2)"
+echo "out_v = $&v(out)"
 destroy
 save v(out2) i(vinj)
 ac dec 40 100 1g

@@ -240,7 +240,7 @@ below.
 | `ac` | az_core, fbnet, 10 pF, bias, amplify phase | `bw_khz` |
 | `loop_signal` | as ac, loop broken at OP1's output | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null2` | op2, hold, insw, bias, az_core in the null OP2 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
-| `loop_null1` | op2, insw, az_core, fbnet, bias in the correct OP1 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
+| `loop_null1` | op2, insw, az_core, fbnet, bias in the correct OP1 step, shunt at `vin` (5 mV unless set) | `pm_deg`, `ugf_khz`, `dc_loop_sign`, `out_v` |
 | `loop_vref` | bias with its vref buffer broken at its output, loaded by az_core's hold and OP2's hold, either hold closed | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
