@@ -328,7 +328,8 @@ def test_system_bench_with_four_correct_steps_fails(tmp_path):
         measure.bench_system(tmp_path)
 
 
-def load_edge_run(tmp_path, errors, skipped_frame=None, start=(4, 13.9), ramp=10e-6, window=None):
+def load_edge_run(tmp_path, errors, skipped_frame=None, start=(4, 13.9), ramp=10e-6, window=None,
+                  levels=(0.005, 0.07)):
     """A whole-circuit run with a load edge and a given error in each frame.
 
     errors maps a frame to the error held after its count 24; the error of
@@ -342,7 +343,7 @@ def load_edge_run(tmp_path, errors, skipped_frame=None, start=(4, 13.9), ramp=10
     for frame, error in sorted(errors.items()):
         verr = np.where(time >= count_time(frame, 24), error, verr)
     edge_start = count_time(*start)
-    shunt = 0.005 + 0.065 * np.clip((time - edge_start) / ramp, 0, 1)
+    shunt = levels[0] + (levels[1] - levels[0]) * np.clip((time - edge_start) / ramp, 0, 1)
     # the ramp itself leaves a large error until it ends
     verr = np.where((time > edge_start) & (time < edge_start + ramp + 1e-6), -3e-3, verr)
     write_table(tmp_path / "load_edge.dat", ["time", "verr", "vshunt", "corr1", "busy"],
@@ -377,6 +378,38 @@ def test_load_edge_recovery_takes_next_interval_only(tmp_path):
     figures = load_edge_run(tmp_path, {3: 4e-6, 4: -18e-3, 5: 21e-6, 6: 35e-6},
                             start=(4, 23.5), ramp=1e-9, window=window)
     assert figures["offset_uv"] == pytest.approx(21, abs=0.1)
+
+
+def test_load_edge_falling(tmp_path):
+    figures = load_edge_run(tmp_path, {3: -9e-6, 5: 14e-6, 6: -41e-6, 7: 90e-6}, skipped_frame=4,
+                            levels=(0.07, 0.005))
+    assert figures["offset_uv"] == pytest.approx(-41, abs=0.1)
+    assert figures["corr1_skipped"] == 1
+    assert figures["edge_us"] == pytest.approx(10, rel=0.01)
+
+
+def test_load_edge_falling_rest_of_interval_counts(tmp_path):
+    figures = load_edge_run(tmp_path, {3: -130e-6, 5: 14e-6, 6: -41e-6}, skipped_frame=4,
+                            levels=(0.07, 0.005))
+    assert figures["offset_uv"] == pytest.approx(-130, abs=0.1)
+
+
+def test_load_edge_falling_step(tmp_path):
+    figures = load_edge_run(tmp_path, {3: 6e-6, 5: -2e-6, 6: 3e-6}, skipped_frame=4, ramp=1e-9,
+                            levels=(0.07, 0.005))
+    assert figures["offset_uv"] == pytest.approx(6, abs=0.1)
+    assert figures["edge_us"] == pytest.approx(0.001, rel=0.05)
+
+
+def test_load_edge_falling_out_of_place_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, start=(4, 12.9), levels=(0.07, 0.005))
+
+
+@pytest.mark.parametrize("levels", [(0.07, 0.07), (0.005, 0.0055)])
+def test_load_edge_without_edge_fails(tmp_path, levels):
+    with pytest.raises(MeasureError):
+        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, levels=levels)
 
 
 def test_load_edge_out_of_place_fails(tmp_path):

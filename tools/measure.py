@@ -380,7 +380,8 @@ PLACEMENT_TOLERANCE = 0.05
 def bench_load_edge(folder):
     """Offset after a load edge, with windows from the simulated control edges.
 
-    The edge is found in the shunt voltage, and its start must lie lead_busy
+    The edge is found in the shunt voltage, from its first to its last level,
+    in either direction, and its start must lie lead_busy
     before a rise of busy, or lead_corr1 before an opening of corr1, within
     5 % of a clock period. The first window runs from settle after the edge's
     end, on the clock grid, to count 19 of the frame in which corr1 next
@@ -395,12 +396,13 @@ def bench_load_edge(folder):
     shunt = column(data, "vshunt")
     period = window["period"]
 
-    # edge in the shunt voltage
-    low, high = shunt[0], np.max(shunt)
-    if high - low < 1e-3:
+    # edge in the shunt voltage, rising or falling
+    swing = shunt[-1] - shunt[0]
+    if abs(swing) < 1e-3:
         raise MeasureError("no load edge in the run")
-    edge_start = nth(crossings(time, shunt, low + 0.001 * (high - low)), 0, "edge starts")
-    edge_end = nth(crossings(time, shunt, low + 0.999 * (high - low)), 0, "edge ends")
+    rising = swing > 0
+    edge_start = nth(crossings(time, shunt, shunt[0] + 0.001 * swing, rising), 0, "edge starts")
+    edge_end = nth(crossings(time, shunt, shunt[0] + 0.999 * swing, rising), 0, "edge ends")
 
     # placement against the sequencer
     closed, opened = control_edges(time, column(data, "corr1"))

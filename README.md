@@ -245,7 +245,7 @@ below.
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by az_core with fbnet and 10 pF, and by OP2 with its hold, both holds open as in reset | `settle_us`, `ib1_ua`, `ib2_ua`, `vref_v` |
-| `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
+| `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
 | `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and six transistor hold cases | `agreement_uv`, `cases_compared`, `model_*` (model figures) |
 | `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
 | `seq_reset` (command) | the RTL from unknown registers through reset, Icarus | `unknown_outputs` |
