@@ -420,3 +420,117 @@ ff_hot against its 8 uV share of the residual budget, and the total stays
 within the 50 uV limit, so the project row on that term is judged at tt. The
 folded noise is 302 to 394 nV/rtHz against the 240 nV/rtHz of the plan,
 because OP2's white noise is 52 nV/rtHz.
+
+10 Start-up, falling load edge and the correct loop at 70 mV
+=============================================================
+
+The figures of this section are from ``signoff sim signoff/stayzero.toml
+BENCH --corner C`` at tt, ss_cold and ff_hot, with OP1 and both hold networks
+as drawn and extracted.
+
+10.1 Start-up bench without the drawn core
+------------------------------------------
+
+The start-up bench loaded the bias with OP1's schematic (both inputs on the
+shunt, adjust gates on vref, output open) and a 5 pF MIM capacitor on vref in
+place of a hold, so the bias never saw the drawn core that the other benches
+hold. The bench now instantiates az_core as stayzero wires it, with fbnet and
+10 pF on its output, and OP2 with its own hold. Both holds are kept open
+through 1 kohm, as the sequencer keeps them in reset while the supply comes up,
+and the stand-in capacitor is removed. The figures before and after the change
+are given in the table below. Those before it come from the former bench,
+which held OP1's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 14 14 14
+
+   * - Corner
+     - ``settle_us`` before
+     - ``settle_us`` after
+     - ``ib1_ua``
+     - ``ib2_ua``
+     - ``vref_v``
+   * - tt
+     - 12.17
+     - 12.06
+     - 1.999
+     - 1.999
+     - 0.397
+   * - ss_cold
+     - 14.19
+     - 14.17
+     - 1.340
+     - 1.340
+     - 0.375
+   * - ff_hot
+     - 10.29
+     - 10.30
+     - 3.177
+     - 3.177
+     - 0.419
+
+The sink currents and vref are unchanged to the digits printed. Settling moves
+by 0.11 us at most, because the load on ib1 is still OP1's reference diode and
+the gates of its mirrors, to which the extraction adds only wiring
+capacitance. The small change follows the load on vref: with both holds closed
+over the ramp as a check, ``settle_us`` came to 12.25, 14.25 and 10.27 us.
+
+10.2 Falling load edge
+----------------------
+
+The load-edge measurement took the edge from the first sample of the shunt
+voltage to its maximum, so a 70 to 5 mV edge failed with "no load edge in the
+run". It now takes the edge from the first to the last level of the shunt, in
+either direction, and ``tests/test_measure.py`` covers a falling ramp, a
+falling step, a misplaced falling edge and a shunt without an edge.
+
+The project row ``load_edge_fall`` (70 to 5 mV ramped over 10 us from 0.1 us
+before busy rises, blank until 3 us after it) gives -127.1 uV at tt,
+-138.5 uV at ss_cold and -25.6 uV at ff_hot, and blank skips exactly one correct
+step at each corner. This is the gain error of section 8.1 with its sign
+reversed: the correction held over the skipped frame was made at 1.4 V out,
+and OP1's input error at 0.1 V out differs by the output step over OP1's gain.
+The next correct step takes it out (-0.02 and 0.05 uV over the two following
+hold intervals at tt). The row is listed in ``signoff/pending`` until OP1 has
+more gain.
+
+10.3 Correct OP1 loop at 70 mV
+------------------------------
+
+The locked row ``pm_null1`` is judged at the bench's default shunt of 5 mV.
+The project row ``pm_null1_high`` judges the same loop at 70 mV. The margins
+and crossovers at both levels are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - 5 mV, deg
+     - 5 mV, kHz
+     - 70 mV, deg
+     - 70 mV, kHz
+   * - tt
+     - 62.9
+     - 314
+     - 66.4
+     - 325
+   * - ss_cold
+     - 63.6
+     - 260
+     - 65.3
+     - 266
+   * - ff_hot
+     - 60.2
+     - 368
+     - 67.2
+     - 406
+
+Unlike the signal loop, this loop has less margin at 5 mV than at 70 mV at
+every corner. The correct loop passes through OP1 at a closed-loop gain of 20,
+and at 0.1 V out OP1's driver is at the edge of saturation (section 1.4), so
+OP1's closed-loop bandwidth falls from 1.85 to 1.24 MHz at tt and from 2.53 to
+1.17 MHz at ff_hot (``ac`` bench at both levels). Its lag near the null
+crossover is then larger. The locked row therefore covers the worse level, and
+the new row guards the other end of the range against a change of OP1.
