@@ -10,8 +10,9 @@ amplifies a low-side shunt voltage of 5 to 70 mV by 20 into 10 pF and is never
 taken out of the signal path. A second amplifier, OP2, nulls its own offset and
 then OP1's in every 32 us frame of a 1 MHz clock. Each correction is stored
 differentially on 5 pF MIM hold capacitors and acts through an adjust pair of
-about 1/20 of the main transconductance, so an error on a hold capacitor reaches
-the input divided by 20. The IP is the sense amplifier of an industrial load
+about 1/20 of the main transconductance at the fold nodes of OP1's
+folded-cascode first stage, so an error on a hold capacitor reaches the input
+divided by 20. The IP is the sense amplifier of an industrial load
 driver, whose open-load detection needs microvolt offset while the part keeps
 measuring.
 
@@ -22,7 +23,7 @@ below it, and the sequencer with the load driver's handshake (``busy`` and
 ::
 
  shunt --Rs-- inp -------------+----------------> az_core +-------------------------+
-                               |            inp ----------+ + OP1 (PMOS in, Miller) +-- out --+-- 10 pF
+                               |            inp ----------+ + OP1 (folded cascode) +-- out --+-- 10 pF
                                |            inn ----------+ -   adjp   adjn         |         |
                                |                          +-----+-------+-----------+         |
                                |                     hold1 (corr1): holdp <- adjin, holdn <- vref

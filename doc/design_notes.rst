@@ -534,3 +534,113 @@ OP1's closed-loop bandwidth falls from 1.85 to 1.24 MHz at tt and from 2.53 to
 1.17 MHz at ff_hot (``ac`` bench at both levels). Its lag near the null
 crossover is then larger. The locked row therefore covers the worse level, and
 the new row guards the other end of the range against a change of OP1.
+
+11 Folded-cascode OP1
+=====================
+
+OP1's first stage is now a folded cascode. The input pair folds into
+degenerated NMOS sinks near 0.2 to 0.35 V, NMOS cascodes carry 2 uA a side up
+to degenerated PMOS sources with PMOS cascodes, and the adjust pair injects at
+the fold nodes. Each figure of this section comes from scratch decks of bias,
+az_core (schematic), fbnet, 10 pF and OP2, with OP1's hold closed onto a DC
+trim as in the gain bench, unless a ``signoff sim`` run is named. The gain is
+the in-service DC gain of the gain bench (output change over input-error
+change for a 1 mV shunt step at 5 and 70 mV). The sixth column of the table
+in section 11.1 is the first stage alone (``first`` over the input error).
+
+11.1 Headroom of the fold nodes
+-------------------------------
+
+The sinks, the NMOS cascodes and the driver's gate share the voltage at
+``first``, which is the driver's gate-source voltage: 0.60 to 0.68 V at tt and
+ss_cold, and only 0.53 to 0.60 V at ff, 125 C, where the driver's threshold
+is low. The sinks' drop grows at the hot corners instead, because the
+constant-gm bias raises every current 1.6 times there. The attempts on the
+new topology are given in the table below, with OP1's gain at 0.1 V out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Attempt
+     - tt, dB
+     - ss_cold, dB
+     - ff_hot, dB
+     - ss, 125 C, 1.7 V, dB
+     - first stage, ff_hot, dB
+   * - 1. sinks undegenerated, W/L 0.5, L 8, lvt cascodes L 2, driver 40/2
+     - 85.9
+     - 99.7
+     - 58.8
+     - 70.2
+     - 58.3
+   * - 2. sinks on 28 kohm, W/L 2, lvt cascodes
+     - 87.0
+     - 101.4
+     - 47.6
+     - 66.1
+     - 47.1
+   * - 3. sinks on 8 kohm, W/L 11 (32/3), lvt cascodes L 4, driver 40/0.5
+     - 103.3
+     - 107.9
+     - 91.6
+     - 94.4
+     - 79.9
+   * - 4. as 3 with standard-threshold cascodes, fold reference retuned
+     - 107.2
+     - 111.3
+     - 93.5
+     - 98.3
+     - 81.8
+   * - 5. as 4 with the driver at 120/0.5, fold reference lowered
+     - 103.8
+     - 106.1
+     - 93.0
+     - 96.8
+     - 75.3
+   * - 6. as 4 with sinks of 48/4.5, as built
+     - 107.7
+     - 111.1
+     - 94.7
+     - 99.2
+     - 83.0
+
+Attempt 1 left the sinks' flicker at 62 % of the input noise (66.8 nV/rtHz at
+tt) and the sinks in triode at ff_hot. Attempt 2 cut the noise to 44 nV/rtHz,
+but its 28 kohm sources took 0.28 V at ff_hot and pushed the cascodes into
+triode. From attempt 3 on the sinks run at W/L 11 on 8 kohm, so they need only
+about 0.25 V at ff_hot, and a dense sink replica on a scaled resistor sets the
+cascode gate. The standard-threshold cascodes of attempt 4 have a higher
+intrinsic gain than the lvt ones at the same margin. A wider driver (attempt 5)
+gains 6 dB in the second stage at 0.1 V out, but lowers ``first`` by 70 mV at
+ff_hot and costs the first stage more than that.
+
+OP1's gain at 1.4 V out is 114.7 to 121.2 dB at the three corners, and at
+0.1 V out 107.7 dB at tt, 111.1 dB at ss_cold and 94.7 dB at ff_hot
+(``signoff sim signoff/stayzero.toml gain --schematic`` at each corner). At
+ff_hot and 0.1 V out the driver carries 44 uA in moderate inversion and gives
+only 3.8 (11.7 dB), and the cascodes keep 0.11 V beyond saturation, so the
+first stage gives 83 dB. ``op1_gain_low`` is therefore missed at ff_hot and
+stays in ``signoff/pending`` with its figure. The edge rows depend on the
+integral of 1/A1 over the output swing, which the 0.1 V end hardly enters
+(section 11.3).
+
+11.2 PMOS cascode gates on vss
+------------------------------
+
+A first version biased the PMOS cascodes from a diode on a 200 kohm resistor.
+The pmos threshold of this kit is 0.9 to 1.2 V, so with their gates on vss the
+cascodes' sources sit 1.0 to 1.25 V up, which leaves the degenerated sources
+0.19 V or more beyond saturation and the cascodes 0.29 V or more over 1.7 to
+1.9 V and every corner and crossing. The diode, its resistor and its 2 uA were
+removed.
+
+11.3 Noise of the degenerated sinks
+-----------------------------------
+
+With the sinks on 8 kohm at W/L 11 and 96 um2 (32/3), the amplify-phase noise
+was 55.8 nV/rtHz at tt, and the sinks' flicker was still 41 % of it. Sinks of
+48/4.5 (216 um2, the same W/L) give 48.6 nV/rtHz at tt, 46.5 at ss_cold and
+49.2 at ff_hot (``signoff sim signoff/stayzero.toml noise --schematic``), and
+lower the signal loop's margin at 70 mV from 66.6 to 62.2 deg at tt through
+the larger mirror capacitance.

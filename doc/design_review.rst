@@ -263,7 +263,100 @@ section 2.
        synchroniser is in ``rtl/az_sequencer.sv``, checked by ``seq_bench``
        and ``seq_reset``.
 
-5 Results
+5 Review of the drawn design
+============================
+
+The drawn design was read again once the specification stood on the extracted
+core at every corner, and run against cases outside the project. The cases
+that the first reading gave are in the table below, with the figures of
+``signoff run signoff/stayzero.toml`` on that design and of the model bench's
+record at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Case
+     - Figure
+     - Meaning
+   * - closed-loop gain at 10 Hz, ff_hot, 5 mV (0.1 V out)
+     - 19.30
+     - OP1's gain is about 55 dB there, because the driver in weak inversion
+       needs about 4 kT/q (0.14 V at 125 C) to stay saturated
+   * - OP1's loop gain at 1.4 V out
+     - 78 to 83 dB
+     - a 5 to 70 mV edge between correct steps leaves 129 uV at tt and 139 uV
+       at ss_cold
+   * - ``edge_after_correct`` at tt and ss_cold
+     - 132.6 and 143.7 uV
+     - the row was judged at ff_hot alone, and its figure is mostly gain
+       error, so it cannot show the 5 uV of coupling it was written for
+   * - ``model_agreement`` at tt and ss_cold
+     - 0.30 and 0.44 uV
+     - only the two bench-only extra-charge cases reached the 30 uV threshold,
+       and the model's term for them is the measured jump of that charge
+   * - ``pm_null1``
+     - 5 mV only
+     - the correct OP1 loop was judged at one shunt level
+
+The findings of that reading and of the reading of the later work are given
+in the table below, with the fix that the design carries and the row or run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ``model_agreement`` compares only cases whose transistor residual is at
+       least 30 uV, so at tt and ss_cold it compared a measured charge with
+       itself and could not fail for a wrong model.
+     - serious
+     - Physical cases only, at least three a corner, among them the edge
+       between correct steps and OP1 and OP2 offsets 9 mV apart at 1.7 V.
+       OP1's finite-gain term has its own row.
+     - ``model_agreement`` and ``model_edge`` at every corner (bench
+       ``model``), and ``tests/test_model.py``, which shows that a model
+       without its finite-gain terms fails ``model_edge`` and that a model
+       predicting zero fails ``model_agreement``.
+   * - 14
+     - ``edge_after_correct`` was judged at ff_hot alone, and its figure was
+       mostly OP1's gain error.
+     - serious
+     - OP1 with a folded-cascode first stage, the row at every corner, and a
+       coupling figure of its own.
+     - ``edge_after_correct`` (5.6 uV at tt on the schematic, ``signoff sim
+       signoff/stayzero.toml hold --corner tt --schematic``) and
+       ``edge_coupling``, both at every corner.
+   * - 15
+     - At 0.1 V out and ff_hot OP1's gain was about 55 dB.
+     - serious against the stated gain
+     - Folded-cascode first stage of 83 dB at ff_hot, and the driver at
+       W/L 80.
+     - ``op1_gain_low`` and ``op1_gain_high`` at every corner (bench
+       ``gain``) and at the crossings (``make crossings``). At ff_hot and
+       0.1 V out the gain is 94.7 dB on the schematic, short of 100 dB, and
+       stays in ``signoff/pending`` with the attempts of
+       ``doc/design_notes.rst``, section 11.1.
+   * - 17
+     - A cascode over the NMOS mirror alone leaves the input pair's own
+       conductance at the output node and gains about 6 dB, and a telescopic
+       stack does not fit at 5 mV common mode.
+     - serious
+     - The input pair folds into degenerated sinks, NMOS cascodes carry the
+       signal to degenerated PMOS sources with PMOS cascodes, and the adjust
+       pair injects at the fold nodes.
+     - ``op1_gain_low`` and ``op1_gain_high``, and
+       ``tests/test_headroom.py``, which holds the input pair, the sinks,
+       both cascodes and the sources 50 mV beyond saturation at 5 mV common
+       mode at ss, -40 C, 1.7 V and at ff, 125 C, 1.7 V.
+
+6 Results
 =========
 
 The covering runs above are part of ``signoff run signoff/stayzero.toml``,

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_headroom.py  adjust tails at ss, -40 C, 1.7 V
+# test_headroom.py  saturation margins at the supply's low end
 # -----------------------------------------------------------------------------
 import os
 import pathlib
@@ -27,6 +27,24 @@ SS_COLD = [
     "rescap/res_high__cap_high__lin.spice",
 ]
 
+# ff corner with low poly and MIM at 125 C, as the sign-off corner ff_hot
+FF_HOT = [
+    "continuous/parameters_fet_ff.spice",
+    "continuous/parameters_res_low.spice",
+    "continuous/parameters_cap_low.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/ff.spice",
+    "rescap/res_low__cap_low.spice",
+    "rescap/res_low__cap_low__lin.spice",
+]
+
+CORNERS = {"ss_cold": (SS_COLD, -40), "ff_hot": (FF_HOT, 125)}
+
 CELLS = ["bias", "op1", "hold", "az_core", "fbnet", "op2"]
 
 # tail devices, each must keep MARGIN of vds above its vdsat
@@ -39,11 +57,12 @@ DEVICES = {
 MARGIN = 0.05
 
 
-def deck(offset, vin=0.005):
-    lines = ["* adjust tail headroom at ss_cold"]
+def deck(offset, vin=0.005, corner="ss_cold", devices=DEVICES):
+    files, temp = CORNERS[corner]
+    lines = [f"* saturation margins at {corner}, 1.7 V"]
     lines += [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {MODELS / name}" for name in SS_COLD]
-    lines += [".temp -40", ".param vdd=1.7"]
+    lines += [f".include {MODELS / name}" for name in files]
+    lines += [f".temp {temp}", ".param vdd=1.7"]
     lines += [f".include {ROOT / 'ip' / (cell + '.spice')}" for cell in CELLS]
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -59,7 +78,7 @@ def deck(offset, vin=0.005):
         "op",
         "print v(inp)-v(fb)",
     ]
-    for name, device in DEVICES.items():
+    for name, device in devices.items():
         key = name.replace(" ", "_")
         lines.append(f"print {device}[vds] {device}[vdsat]")
         lines.append(f"echo \"device {key}\"")
@@ -77,8 +96,8 @@ def simulate(text, folder):
     return result.stdout
 
 
-def run(offset, folder):
-    output = simulate(deck(offset), folder)
+def run(offset, folder, corner="ss_cold", devices=DEVICES):
+    output = simulate(deck(offset, corner=corner, devices=devices), folder)
     values = {}
     pending = {}
     for line in output.splitlines():
@@ -90,8 +109,31 @@ def run(offset, folder):
             assert set(pending) == {"vds", "vdsat"}, f"no operating point for {match.group(1)}"
             values[match.group(1)] = dict(pending)
             pending = {}
-    assert len(values) == len(DEVICES), output[-2000:]
+    assert len(values) == len(devices), output[-2000:]
     return values
+
+
+# OP1's input pair and every cascode of its first stage, with the sinks and
+# sources they stand on, at 5 mV common mode. The hold stops at vref - 50 mV,
+# because a lower one asks OP1 for a negative output at 5 mV and rails it.
+OP1 = "@m.xcore.xop1.x{}.msky130_fd_pr__{}"
+FIRST_STAGE = {
+    f"op1 {name}": OP1.format(name, model)
+    for name, model in [
+        ("inp", "pfet_01v8"), ("inn", "pfet_01v8"),
+        ("sink_in", "nfet_01v8"), ("sink_out", "nfet_01v8"),
+        ("cascode_in", "nfet_01v8"), ("cascode_out", "nfet_01v8"),
+        ("source_in", "pfet_01v8"), ("source_out", "pfet_01v8"),
+        ("pcascode_in", "pfet_01v8"), ("pcascode_out", "pfet_01v8"),
+    ]
+}
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+@pytest.mark.parametrize("offset", [-0.05, 0.0, 0.25])
+def test_first_stage_stays_saturated(corner, offset, tmp_path):
+    for name, point in run(offset, tmp_path, corner, FIRST_STAGE).items():
+        assert point["vds"] > point["vdsat"] + MARGIN, f"{name} at {corner}, holdp = vref {offset:+} V: {point}"
 
 
 @pytest.mark.parametrize("offset", [-0.25, 0.25])

@@ -32,6 +32,7 @@ BENCHES = {
     "startup":     "bias",
     "loop_vref":   "bias (vref buffer)",
     "ac":          "az_core and fbnet",
+    "gain":        "az_core and fbnet",
     "loop_signal": "az_core and fbnet",
     "noise":       "az_core and fbnet",
     "loop_null2":  "op2 and hold",

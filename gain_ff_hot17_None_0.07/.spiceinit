@@ -1,0 +1,4 @@
+set ngbehavior=hsa
+set num_threads=1
+set ng_nomodcheck
+set numdgt=10

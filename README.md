@@ -4,9 +4,9 @@ stayzero is an in-the-loop auto-zero shunt amplifier IP for SKY130. OP1 amplifie
 a low-side shunt voltage of 5 to 70 mV by 20 into 10 pF and never leaves the
 signal path. OP2 nulls its own offset and then OP1's in every 32 us frame of a
 1 MHz clock, and stores each correction differentially on 5 pF MIM hold
-capacitors. A correction acts through an adjust pair of about 1/20 of the main
-transconductance at the NMOS mirror load, so an error on a hold capacitor reaches
-the input divided by 20. It is the sense amplifier of an industrial load driver,
+capacitors. OP1's first stage is a folded cascode, and a correction acts through
+an adjust pair of about 1/20 of the main transconductance at its fold nodes, so an
+error on a hold capacitor reaches the input divided by 20. It is the sense amplifier of an industrial load driver,
 whose open-load detection needs microvolt offset while the part never stops
 measuring.
 
@@ -17,7 +17,7 @@ The block diagram below shows the signal path (top) and the nulling path
 
 ```
  shunt --Rs-- inp -------------+----------------> az_core +-------------------------+
-                               |            inp ----------+ + OP1 (PMOS in, Miller) +-- out --+-- 10 pF
+                               |            inp ----------+ + OP1 (folded cascode) +-- out --+-- 10 pF
                                |            inn ----------+ -   adjp   adjn         |         |
                                |                          +-----+-------+-----------+         |
                                |                     hold1 (corr1): holdp <- adjin, holdn <- vref
