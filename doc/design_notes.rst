@@ -598,12 +598,18 @@ new topology are given in the table below, with OP1's gain at 0.1 V out.
      - 93.0
      - 96.8
      - 75.3
-   * - 6. as 4 with sinks of 48/4.5, as built
+   * - 6. as 4 with sinks of 48/4.5
      - 107.7
      - 111.1
      - 94.7
      - 99.2
      - 83.0
+   * - 7. as 6 with the driver at 20/0.25 and the sinks on 12 kohm, as built
+     - 107.4
+     - 110.0
+     - 96.3
+     - 100.0
+     - 85.1
 
 Attempt 1 left the sinks' flicker at 62 % of the input noise (66.8 nV/rtHz at
 tt) and the sinks in triode at ff_hot. Attempt 2 cut the noise to 44 nV/rtHz,
@@ -613,14 +619,18 @@ about 0.25 V at ff_hot, and a dense sink replica on a scaled resistor sets the
 cascode gate. The standard-threshold cascodes of attempt 4 have a higher
 intrinsic gain than the lvt ones at the same margin. A wider driver (attempt 5)
 gains 6 dB in the second stage at 0.1 V out, but lowers ``first`` by 70 mV at
-ff_hot and costs the first stage more than that.
+ff_hot and costs the first stage more than that. A short driver (attempt 7)
+has a higher threshold, which lifts ``first`` by 90 mV over a driver of L 1 at
+ff_hot and gives the cascodes 0.16 V beyond saturation there. Drivers of 16/0.15
+to 60/0.3 and sinks on 8 to 16 kohm were also run in scratch decks, and all gave
+92 to 97 dB at ff_hot and 0.1 V out.
 
-OP1's gain at 1.4 V out is 114.7 to 121.2 dB at the three corners, and at
-0.1 V out 107.7 dB at tt, 111.1 dB at ss_cold and 94.7 dB at ff_hot
-(``signoff sim signoff/stayzero.toml gain --schematic`` at each corner). At
-ff_hot and 0.1 V out the driver carries 44 uA in moderate inversion and gives
-only 3.8 (11.7 dB), and the cascodes keep 0.11 V beyond saturation, so the
-first stage gives 83 dB. ``op1_gain_low`` is therefore missed at ff_hot and
+OP1's gain at 1.4 V out is 113.0 to 120.1 dB at the three corners, and at
+0.1 V out 107.4 dB at tt, 110.0 dB at ss_cold and 96.3 dB at ff_hot in the
+scratch decks. At ff_hot and 0.1 V out the driver carries 44 uA in moderate
+inversion and gives only 3.6 (11.2 dB), and the first stage gives 85 dB,
+limited by the sinks', input pair's and adjust pair's conductance at the fold
+node over the cascodes' intrinsic gain of about 100. ``op1_gain_low`` is therefore missed at ff_hot and
 stays in ``signoff/pending`` with its figure. The edge rows depend on the
 integral of 1/A1 over the output swing, which the 0.1 V end hardly enters
 (section 11.3).
@@ -643,4 +653,8 @@ was 55.8 nV/rtHz at tt, and the sinks' flicker was still 41 % of it. Sinks of
 48/4.5 (216 um2, the same W/L) give 48.6 nV/rtHz at tt, 46.5 at ss_cold and
 49.2 at ff_hot (``signoff sim signoff/stayzero.toml noise --schematic``), and
 lower the signal loop's margin at 70 mV from 66.6 to 62.2 deg at tt through
-the larger mirror capacitance.
+the larger mirror capacitance. With 12 kohm under the sinks and the short
+driver of attempt 7 the noise is 44.6, 42.8 and 45.3 nV/rtHz at tt, ss_cold
+and ff_hot in the scratch decks, and the signal loop keeps 62.5 deg at tt and
+59.2 deg at ff_hot at 70 mV (``signoff sim signoff/stayzero.toml loop_signal
+--schematic``).

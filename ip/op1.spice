@@ -19,12 +19,12 @@ xinn          fold_in      inn       tail          tail sky130_fd_pr__pfet_01v8 
 
 * folding sinks, NMOS mirror load
 * Each sink carries the input, adjust and folded currents, 7 uA at tt. The
-* 8 kohm sources cut the sinks' flicker and mismatch within the 0.35 V that
+* 12 kohm sources cut the sinks' flicker and mismatch within the 0.35 V that
 * the fold nodes leave at ff, 125 C.
 xsink_in      fold_in      mirror    sink_in_r     vss  sky130_fd_pr__nfet_01v8    w=48  l=4.5 nf=12 ad=6.96  as=8.12  pd=51.48  ps=60.06  $ 7 uA, W/L 11 keeps vdsat near 0.13 V at ff, 125 C, 216 um2 for flicker
 xsink_out     fold_out     mirror    sink_out_r    vss  sky130_fd_pr__nfet_01v8    w=48  l=4.5 nf=12 ad=6.96  as=8.12  pd=51.48  ps=60.06  $ matched to xsink_in
-xrsink_in     sink_in_r    vss       vss            sky130_fd_pr__res_high_po      w=0.35 l=8                                              $ 8 kohm, 56 mV at 7 uA
-xrsink_out    sink_out_r   vss       vss            sky130_fd_pr__res_high_po      w=0.35 l=8                                              $ matched to xrsink_in
+xrsink_in     sink_in_r    vss       vss            sky130_fd_pr__res_high_po      w=0.35 l=12                                             $ 12 kohm, 84 mV at 7 uA
+xrsink_out    sink_out_r   vss       vss            sky130_fd_pr__res_high_po      w=0.35 l=12                                             $ matched to xrsink_in
 
 * nmos cascodes
 xcascode_in   mirror       fold_gate fold_in       vss  sky130_fd_pr__nfet_01v8    w=16  l=4   nf=4  ad=2.32  as=3.48  pd=17.16  ps=25.74  $ 2 uA folded, L 4 for output resistance
@@ -46,7 +46,7 @@ xpcascode_out first        vss       source_out    vdd  sky130_fd_pr__pfet_01v8 
 * cascode gate tracks the sinks' drop and leaves them 0.08 V or more beyond
 * saturation at every corner and crossing.
 xfold_diode   fold_gate    fold_gate fold_bias_r   vss  sky130_fd_pr__nfet_01v8    w=1.2 l=4.5 nf=1  ad=0.348 as=0.348 pd=2.98   ps=2.98   $ 2 uA at 1/40 of the sinks' W/L, for their margin
-xrfold        fold_bias_r  vss       vss            sky130_fd_pr__res_high_po      w=0.35 l=28                                             $ 28 kohm, 3.5 times xrsink at 2/7 of its current
+xrfold        fold_bias_r  vss       vss            sky130_fd_pr__res_high_po      w=0.35 l=42                                             $ 42 kohm, 3.5 times xrsink at 2/7 of its current
 
 * source reference
 xsource_diode source_bias  source_bias vss         vss  sky130_fd_pr__nfet_01v8    w=1   l=8   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 1 uA, long for mirror match
@@ -63,7 +63,7 @@ xradjp        adjust       adjust_p  vss            sky130_fd_pr__res_high_po   
 xradjn        adjust       adjust_n  vss            sky130_fd_pr__res_high_po      w=0.35 l=130                                            $ matched to xradjp
 
 * second stage and compensation
-xdriver       out          first     vss           vss  sky130_fd_pr__nfet_01v8    w=40  l=0.5 nf=8  ad=5.8   as=7.25  pd=42.32  ps=52.9   $ 28 uA near weak inversion, L 0.5 lifts first 30 mV for the cascode
+xdriver       out          first     vss           vss  sky130_fd_pr__nfet_01v8    w=20  l=0.25 nf=4 ad=2.9   as=4.35  pd=21.16  ps=31.74  $ 28 uA near weak inversion, L 0.25 lifts first 90 mV over L 1, for the cascodes at ff, 125 C
 xrzero        first        miller    vss            sky130_fd_pr__res_high_po      w=0.69 l=8                                              $ 4.3 kohm, above 1/gm of xdriver, zero in the left half plane
 xcmiller      miller       out       sky130_fd_pr__cap_mim_m3_1                    w=14   l=14                                             $ 0.40 pF, GBW 22 MHz at tt
 
