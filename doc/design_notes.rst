@@ -342,6 +342,9 @@ resistance (a cascoded mirror) can give. That is a new topology for the drawn
 OP1 and is not built, so the two rows stay in ``signoff/pending`` with their
 figures, and the sizes are unchanged.
 
+The fourth attempt is that new topology, OP1's folded-cascode first stage of
+section 11, with which both rows are met.
+
 8.2 Constant selects in Icarus
 ------------------------------
 

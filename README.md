@@ -238,6 +238,7 @@ below.
 |---|---|---|
 | `hold` | the blocks of stayzero, wired as in it with a series source for OP1's offset case, and bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold | `offset_uv`, `drift_uv` |
 | `ac` | az_core, fbnet, 10 pF, bias, amplify phase | `bw_khz` |
+| `gain` | as ac, the shunt stepped 1 mV either side of its level at DC | `a1_db`, `out_v` |
 | `loop_signal` | as ac, loop broken at OP1's output | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null2` | op2, hold, insw, bias, az_core in the null OP2 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null1` | op2, insw, az_core, fbnet, bias in the correct OP1 step, shunt at `vin` (5 mV unless set) | `pm_deg`, `ugf_khz`, `dc_loop_sign`, `out_v` |
