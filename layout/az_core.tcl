@@ -151,7 +151,9 @@ box [core::um [expr {$via_x - 0.75}]] [core::um [expr {$adjn_y - 0.65}]] \
     [core::um [expr {$via_x + 0.75}]] [core::um [expr {$adjp_y + 0.65}]]
 erase m3
 
-# Both sides are mirror images about the axis
+# Both sides are mirror images about the axis. Each bus carries its net's
+# name as a label but no port, so that benches reach the hold nodes by name
+# even in an extraction that LVS does not match.
 foreach side {p n} {
     lassign [core::pin xop1/adj$side] x1 y1 - y2
     lassign [core::pin xhold/hold$side] - bus_y1 bus_x2 bus_y2
@@ -160,6 +162,7 @@ foreach side {p n} {
     core::stack $via_x $y 2 4
     core::rect m4 [expr {$via_x - 0.2}] $y [expr {$via_x + 0.2}] $bus_y1
     core::rect m4 [expr {$via_x - 0.2}] $bus_y1 $bus_x2 $bus_y2
+    label hold$side FreeSans 0.2um 0 0 0 c m4
 }
 
 #------------------------------------------------------------------------------
