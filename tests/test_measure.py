@@ -283,6 +283,77 @@ def test_hold_bench_without_corr1_edge_fails(tmp_path):
         measure.bench_hold(tmp_path)
 
 
+def edge_run(tmp_path, change, ratio, edge=10.1e-6, descending=False):
+    """A hold run with an edge after corr1 opens, and its k1 sweep.
+
+    The hold difference dips by 80 uV over the first microsecond after the
+    edge and settles change away from its level before.
+    """
+    time, value = stepped_error([2e-6] * 30)
+    lead = np.linspace(0, 10e-6, 10001)[:-1]
+    time = np.concatenate((lead, time[1:-1], [time[-2] + 0.5e-6]))
+    value = np.concatenate((0 * lead, value[1:-1], [value[-2]]))
+    corr1 = corr1_pulses(time, [10e-6 - 4.5e-6 - 1e-9])
+    after = time - edge
+    dip = -80e-6 * np.sin(np.pi * np.clip(after / 1e-6, 0, 1)) ** 2
+    hold = 2e-3 + dip + change * np.clip(after / 1.5e-6, 0, 1)
+    write_table(tmp_path / "hold.dat", ["time", "verr", "corr1", "vhold"], [time, value, corr1, hold])
+    write_window(tmp_path / "window.txt", {"delay": 3.1e-6, "period": 1e-6, "edge": edge})
+    levels = np.array([-3e-3, 2e-3, 7e-3])
+    if descending:
+        levels = levels[::-1]
+    write_table(tmp_path / "k1.dat", ["vhold", "verr"], [levels, 4e-4 + ratio * levels])
+    return measure.bench_hold(tmp_path)
+
+
+def test_edge_coupling_referred_through_the_adjust_ratio(tmp_path):
+    # 40 uV more on holdp at 1/20 is -2 uV at the input
+    figures = edge_run(tmp_path, 40e-6, -1 / 20)
+    assert figures["edge_coupling_uv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["adjust_ratio"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["offset_uv"] == pytest.approx(2.0, abs=0.5)
+
+
+def test_edge_coupling_keeps_its_sign(tmp_path):
+    figures = edge_run(tmp_path, -40e-6, -1 / 20, descending=True)
+    assert figures["edge_coupling_uv"] == pytest.approx(2.0, abs=0.01)
+    figures = edge_run(tmp_path, -40e-6, 1 / 10)
+    assert figures["edge_coupling_uv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_edge_before_corr1_opens_gives_no_coupling(tmp_path):
+    figures = edge_run(tmp_path, 40e-6, -1 / 20, edge=9e-6)
+    assert "edge_coupling_uv" not in figures
+
+
+def test_edge_without_its_sweep_fails(tmp_path):
+    edge_run(tmp_path, 40e-6, -1 / 20)
+    (tmp_path / "k1.dat").unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_hold(tmp_path)
+
+
+def test_edge_with_garbled_sweep_fails(tmp_path):
+    edge_run(tmp_path, 40e-6, -1 / 20)
+    (tmp_path / "k1.dat").write_text("vhold verr\n-3e-3 4e-4\n2e-3 x\n7e-3 3e-4\n")
+    with pytest.raises(MeasureError):
+        measure.bench_hold(tmp_path)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1 / 400, -1.0])
+def test_edge_with_a_clipped_sweep_fails(tmp_path, ratio):
+    with pytest.raises(MeasureError):
+        edge_run(tmp_path, 40e-6, ratio)
+
+
+def test_edge_without_hold_column_fails(tmp_path):
+    edge_run(tmp_path, 40e-6, -1 / 20)
+    data = measure.read_table(tmp_path / "hold.dat")
+    write_table(tmp_path / "hold.dat", ["time", "verr", "corr1"], [data["time"], data["verr"], data["corr1"]])
+    with pytest.raises(MeasureError):
+        measure.bench_hold(tmp_path)
+
+
 def test_control_edges_in_order():
     time = np.linspace(0, 20e-6, 20001)
     closes, opens = measure.control_edges(time, corr1_pulses(time, [2e-6, 12e-6]))

@@ -308,11 +308,45 @@ def bench_noise(folder):
     return {"vn_10k_nv": density_at(column(data, "frequency"), density, 1e4) * 1e9}
 
 
+COUPLING_AFTER = 3e-6           # hold difference taken 3 us after the edge
+COUPLING_SPAN = 20e-9           # and averaged over 20 ns
+RATIO_RANGE = (1 / 100, 1 / 5)  # plausible |de/dV| of the adjust pair
+
+
+def adjust_ratio(hold, error):
+    """Input error change per volt of hold difference, from a DC sweep.
+
+    Signed, so a pair for which a rise of holdp lowers the error gives a
+    negative ratio. One outside RATIO_RANGE means that the sweep clipped.
+    """
+    hold = np.asarray(hold)
+    error = np.asarray(error)
+    if hold.size < 3 or np.ptp(hold) <= 0:
+        raise MeasureError("adjust sweep needs three or more hold levels")
+    ratio = float(np.polyfit(hold, error, 1)[0])
+    if not RATIO_RANGE[0] <= abs(ratio) <= RATIO_RANGE[1]:
+        raise MeasureError(f"adjust ratio {ratio:.4g} lies outside the adjust pair's range")
+    return ratio
+
+
+def hold_coupling(time, hold, edge, ratio):
+    """Change of the hold difference across an edge, referred to the input.
+
+    The level before is the mean of the 20 ns that end 5 ns before the edge,
+    the level after the mean of 20 ns centred COUPLING_AFTER after it.
+    """
+    before = mean_over(time, hold, edge - COUPLING_SPAN - 5e-9, edge - 5e-9)
+    middle = edge + COUPLING_AFTER
+    after = mean_over(time, hold, middle - COUPLING_SPAN / 2, middle + COUPLING_SPAN / 2)
+    return (after - before) * ratio
+
+
 def bench_hold(folder):
     """Offset over the hold interval that starts when the last corr1 opens.
 
     The window starts delay after that edge and runs over whole clock periods
-    to the end of the run.
+    to the end of the run. A run whose shunt edge lies inside that hold
+    interval also gives the coupling onto the hold across the edge.
     """
     data = read_table(folder / "hold.dat")
     window = read_window(folder / "window.txt")
@@ -325,7 +359,15 @@ def bench_hold(folder):
     start = opened[-1] + window["delay"]
     stop = start + math.floor((time[-1] - start) / period + 1e-6) * period
     means = period_means(time, error, start, stop, period)
-    return {"offset_uv": signed_worst(means) * 1e6, "drift_uv": (means[-1] - means[0]) * 1e6}
+    figures = {"offset_uv": signed_worst(means) * 1e6, "drift_uv": (means[-1] - means[0]) * 1e6}
+
+    # coupling across an edge after corr1 opens
+    if "edge" in window and window["edge"] > opened[-1]:
+        sweep = read_table(folder / "k1.dat")
+        ratio = adjust_ratio(column(sweep, "vhold"), column(sweep, "verr"))
+        coupling = hold_coupling(time, column(data, "vhold"), window["edge"], ratio)
+        figures.update({"edge_coupling_uv": coupling * 1e6, "adjust_ratio": -1 / ratio})
+    return figures
 
 
 def bench_system(folder):
