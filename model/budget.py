@@ -8,6 +8,7 @@ Each FOLDER holds the model.json that the model bench wrote at one corner.
 """
 
 import json
+import math
 import pathlib
 import sys
 import textwrap
@@ -16,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 LIMIT_UV = 50.0
 AGREEMENT_UV = 15.0
+EDGE_UV = 3.0
 NOISE_LIMIT_NV = 60.0
 
 # term, label, share of the residual budget in uV
@@ -40,6 +42,7 @@ def load(folder):
     try:
         record = json.loads(path.read_text())
         record["cases"][record["budget_case"]]["terms_v"]
+        record["edge"]["op1_finite_gain_v"]
     except (ValueError, KeyError, TypeError) as error:
         raise BudgetError(f"{path}: not a model bench record ({error})") from None
     return record
@@ -127,26 +130,49 @@ def document(folders):
         lines += textwrap.wrap(" and ".join(over) + (" exceeds its share" if len(over) == 1 else " exceed their shares")
                                + ", while every total stays within the limit.", 78) + [""]
 
+    # edge between corrections
+    lines += [
+        "2 Edge between corrections",
+        "==========================",
+        "",
+        "A shunt edge between correct steps moves OP1's input error by",
+        "delta_out / A1, and the error stays until the next correct step. For a",
+        "full-scale edge from 5 to 70 mV the gain bench gives A1 over the output",
+        "move itself, with the hold trimmed in the middle of the range. The term is",
+        "given in the table below, in uV at the input.",
+        "",
+    ]
+    rows = [
+        ("Output move (V)", *[f"{record['edge']['output_change_v']:.3f}" for record in records]),
+        ("A1 over the move (dB)", *[f"{20 * math.log10(record['edge']['gain']):.1f}" for record in records]),
+        ("OP1 finite gain (uV)", *[f"{record['edge']['op1_finite_gain_v'] * 1e6:.2f}" for record in records]),
+    ]
+    lines += [table(("Figure", *corners), rows, (24, *[max(8, len(corner)) for corner in corners])), ""]
+
     # agreement
     if all("agreement_v" in record for record in records):
         lines += [
-            "2 Model against the transistors",
+            "3 Model against the transistors",
             "===============================",
             "",
             "At each corner the model bench also runs the transistor hold bench for",
-            "threshold shifts on one input device of OP1 and of OP2, each putting its",
-            "hold near one end of the window, and for a bench-only extra charge on OP2's",
-            "hold, both signs of each. Cases whose transistor offset is at least 30 uV",
-            "are compared. The worst difference is given in the table below, against",
-            f"the specification's {AGREEMENT_UV:.0f} uV.",
+            "physical cases: threshold shifts on one input device of OP1 and of OP2,",
+            "each putting its hold near one end of the window, the edge of section 2",
+            "0.1 us after corr1 opens, and OP1 and OP2 offsets 9 mV apart at 1.7 V,",
+            f"either sign. Physical cases whose transistor offset is at least {records[0]['threshold_v'] * 1e6:.0f} uV",
+            "are compared, and at least three must be. A bench-only extra charge on",
+            "OP2's hold is run as well but never compared. The worst difference is",
+            f"given in the table below, against the specification's {AGREEMENT_UV:.0f} uV, with",
+            f"the edge case alone against {EDGE_UV:.0f} uV.",
             "",
         ]
         rows = [("Worst difference (uV)", *[f"{record['agreement_v'] * 1e6:.2f}" for record in records]),
-                ("Cases compared", *[str(record["cases_compared"]) for record in records])]
+                ("Cases compared", *[str(record["cases_compared"]) for record in records]),
+                ("Edge case (uV)", *[f"{record['edge_difference_v'] * 1e6:.2f}" for record in records])]
         lines += [table(("Figure", *corners), rows, (24, *[max(8, len(corner)) for corner in corners])), ""]
-        number = 3
+        number = 4
     else:
-        number = 2
+        number = 3
 
     # gain error
     title = f"{number} Gain error"

@@ -29,6 +29,12 @@ EXTRA_MID = 0.9
 EXTRA_STEP = 0.8
 EXTRA_TIME = 33.5e-6            # just after null2 opens in the hold bench
 
+# Input selector after corr1 opens, as in the hold bench: sense1 opens at
+# KICK_AT and short2 closes half a clock later.
+KICK_AT = 2e-6
+KICK_SHORT = 0.5e-6
+KICK_STOP = KICK_AT + 3e-6
+
 # OP2's transfer loop, a divider from out2 to inm
 DIVIDER_TOP = 1e9
 DIVIDER_BOTTOM = 10e6
@@ -341,6 +347,53 @@ destroy all
 noise v(out) vshunt dec 20 1k 1meg
 setplot noise1
 wrdata noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+
+def selector_kick(header, netlist, vin, trim):
+    """OP1 in the amplify phase while the input selector lets go of fb.
+
+    OP1's hold is closed onto its trim, so only the selector's charge moves
+    the input error. OP2 runs open loop with its inputs on inp and fb, as in
+    the hold bench before its next null step.
+    """
+    return head("input selector kick on OP1's input error", header, netlist) + f"""
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+{supply(vin)}
+xcore   inp fb out adjin vref corr1 ib1 vdd 0 az_core
+xfb     out fb 0 0 fbnet
+cload   out 0 10p
+xsel    inp fb inm short2 sense1 vdd 0 insw
+xop2    inp inm out2 vref vref ib2 vdd 0 op2
+
+* wire loads as in the hold bench
+cw_inp  inp  0 20f
+cw_out  out  0 10f
+cw_fb   fb   0 20f
+cw_out2 out2 0 30f
+cw_vref vref 0 40f
+cw_inm  inm  0 10f
+cw_ib1  ib1  0 15f
+cw_ib2  ib2  0 15f
+
+* hold closed onto its trim, selector from sense to short
+vadjin  adjin    0 {trim:.6f}
+vcorr1  corr1_d  0 {{vdd}}
+rcorr1  corr1_d  corr1 1k
+vsense1 sense1_d 0 pwl(0 {{vdd}} {KICK_AT:.6e} {{vdd}} {KICK_AT + 1e-9:.6e} 0)
+rsense1 sense1_d sense1 1k
+vshort2 short2_d 0 pwl(0 0 {KICK_AT + KICK_SHORT:.6e} 0 {KICK_AT + KICK_SHORT + 1e-9:.6e} {{vdd}})
+rshort2 short2_d short2 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(fb)
+tran 5n {KICK_STOP:.6e}
+let verr = v(inp) - v(fb)
+wrdata kick.dat verr
 .endc
 .end
 """

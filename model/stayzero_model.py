@@ -168,6 +168,17 @@ def step_remainder(freq, loop_gain, time, points=200001):
     return 1 + 2 / math.pi * integral - (1 + below[0])
 
 
+def op1_finite_gain(output_change, gain):
+    """Input error that an output move leaves until the next correct step.
+
+    e_edge = delta_out / A1, with A1 the gain over the move itself, which
+    the gain bench gives from the input error at both ends.
+    """
+    if gain <= 0:
+        raise ModelError("OP1's gain must be positive")
+    return output_change / gain
+
+
 def op2_residual(charge_p, charge_n, current_p, current_n, c_hold, slope2, time=NULL_TO_CORRECT):
     """OP2's own offset when corr1 opens, passed on to OP1.
 
@@ -181,13 +192,37 @@ def op2_residual(charge_p, charge_n, current_p, current_n, c_hold, slope2, time=
 # Residual over the hold interval
 # -----------------------------------------------------------------------------
 
-def period_means(constant, ramp, hold=HOLD, period=CLOCK):
-    """Means of e(t) = constant + ramp t over each whole period of the hold."""
-    count = int(math.floor(hold / period + 1e-9))
+def period_means(constant, ramp, hold=HOLD, period=CLOCK, delay=0.0, kick=None):
+    """Means of e(t) = constant + ramp t + kick(t) over each whole period from delay to the end of the hold.
+
+    kick holds the times and values of a short disturbance, zero outside them.
+    """
+    count = int(math.floor((hold - delay) / period + 1e-9))
     if count < 1:
         raise ModelError("hold interval shorter than one period")
-    middles = (np.arange(count) + 0.5) * period
-    return constant + ramp * middles
+    starts = delay + np.arange(count) * period
+    means = constant + ramp * (starts + 0.5 * period)
+    if kick is not None:
+        means = means + disturbance_means(*kick, starts, period)
+    return means
+
+
+def disturbance_means(time, value, starts, period):
+    """Mean of a sampled disturbance over each period, taken as zero outside its samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ModelError("disturbance needs two or more rising times")
+    means = []
+    for start in starts:
+        low, high = max(start, time[0]), min(start + period, time[-1])
+        if high <= low:
+            means.append(0.0)
+            continue
+        inside = (time > low) & (time < high)
+        grid = np.concatenate(([low], time[inside], [high]))
+        means.append(np.trapezoid(np.interp(grid, time, value), grid) / period)
+    return np.array(means)
 
 
 def signed_worst(values):
@@ -198,13 +233,14 @@ def signed_worst(values):
     return max(values, key=abs)
 
 
-def residual(terms, ramp, hold=HOLD, period=CLOCK):
+def residual(terms, ramp, hold=HOLD, period=CLOCK, delay=0.0, kick=None):
     """Model offset as the hold bench reports it.
 
-    e(t) = sum of the constant terms + ramp t from corr1 opening, averaged over
-    each clock period of the hold interval, signed worst of those means.
+    e(t) = sum of the constant terms + ramp t + kick(t) from corr1 opening,
+    averaged over each clock period from delay to the end of the hold
+    interval, signed worst of those means.
     """
-    return signed_worst(period_means(sum(terms.values()), ramp, hold, period))
+    return signed_worst(period_means(sum(terms.values()), ramp, hold, period, delay, kick))
 
 
 # -----------------------------------------------------------------------------
@@ -260,13 +296,13 @@ def total_density(amplify, folded):
 # Agreement with the transistors
 # -----------------------------------------------------------------------------
 
-def agreement(cases, threshold):
+def agreement(cases, threshold, least=3):
     """Worst |model - transistors| over cases whose transistor offset is at least threshold.
 
-    cases holds (model, transistors) pairs in volts. Fewer than two cases above
-    the threshold give no agreement at all.
+    cases holds (model, transistors) pairs in volts. Fewer than least cases
+    above the threshold give no agreement at all.
     """
     compared = [(model, measured) for model, measured in cases if abs(measured) >= threshold]
-    if len(compared) < 2:
-        raise ModelError(f"only {len(compared)} case(s) reach {threshold * 1e6:.0f} uV")
+    if len(compared) < least:
+        raise ModelError(f"only {len(compared)} case(s) reach {threshold * 1e6:.0f} uV, {least} needed")
     return max(abs(model - measured) for model, measured in compared), len(compared)

@@ -7,6 +7,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -148,6 +149,38 @@ def test_residual_keeps_the_worst_period_with_its_sign():
     assert model.residual({"a": 1e-6, "b": -3e-6}, 0.0) == pytest.approx(-2e-6)
 
 
+# 10 uV for 0.2 us from 4 us after corr1 opens
+PULSE = (np.array([4e-6, 4.2e-6 - 1e-12, 4.2e-6, 6e-6]), np.array([10e-6, 10e-6, 0.0, 0.0]))
+
+
+def test_kick_lands_in_the_period_that_holds_it():
+    means = model.period_means(0.0, 0.0, hold=27.5e-6, period=1e-6, kick=PULSE)
+    assert means[4] == pytest.approx(2e-6, rel=1e-4)
+    assert np.count_nonzero(np.abs(means) > 1e-12) == 1
+
+
+def test_kick_split_by_a_delayed_window():
+    means = model.period_means(0.0, 0.0, hold=27.5e-6, period=1e-6, delay=3.1e-6, kick=PULSE)
+    assert len(means) == 24
+    assert means[0] == pytest.approx(1e-6, rel=1e-4)
+    assert means[1] == pytest.approx(1e-6, rel=1e-4)
+    assert model.residual({"a": -3e-6}, 0.0, delay=3.1e-6, kick=PULSE) == pytest.approx(-3e-6)
+    assert model.residual({"a": 3e-6}, 0.0, delay=3.1e-6, kick=PULSE) == pytest.approx(4e-6)
+
+
+def test_kick_with_falling_times_fails():
+    with pytest.raises(model.ModelError):
+        model.period_means(0.0, 0.0, kick=(PULSE[0][::-1], PULSE[1]))
+
+
+def test_op1_finite_gain_over_an_edge():
+    # 1.3 V at 80 dB is 130 uV, at 100 dB 13 uV
+    assert model.op1_finite_gain(1.3, 1e4) == pytest.approx(130e-6)
+    assert model.op1_finite_gain(-1.3, 1e5) == pytest.approx(-13e-6)
+    with pytest.raises(model.ModelError):
+        model.op1_finite_gain(1.3, -1e4)
+
+
 # -----------------------------------------------------------------------------
 # Gain and noise
 # -----------------------------------------------------------------------------
@@ -202,9 +235,9 @@ def test_agreement_over_the_cases_above_the_threshold():
 
 
 def test_agreement_picks_the_worst_in_either_order():
-    pairs = [(40e-6, 45e-6), (-40e-6, -50e-6)]
-    assert model.agreement(pairs, 30e-6)[0] == pytest.approx(10e-6)
-    assert model.agreement(pairs[::-1], 30e-6)[0] == pytest.approx(10e-6)
+    pairs = [(40e-6, 45e-6), (-40e-6, -50e-6), (6e-6, 7e-6)]
+    assert model.agreement(pairs, 5e-6)[0] == pytest.approx(10e-6)
+    assert model.agreement(pairs[::-1], 5e-6)[0] == pytest.approx(10e-6)
 
 
 def test_a_model_that_predicts_zero_fails_the_row():
@@ -338,6 +371,9 @@ def test_bench_without_its_netlist_exits_non_zero(tmp_path):
 # Model of one case
 # -----------------------------------------------------------------------------
 
+QUIET = (np.array([4e-6, 5e-6]), np.zeros(2))
+
+
 def synthetic_blocks():
     """Linear adjust sweeps (k1 = 19, k2 = 14), OP2 gain 30000, 10 uV more pedestal on the p side."""
     levels = np.linspace(0.05, 0.75, 71)
@@ -355,6 +391,7 @@ def synthetic_blocks():
         "loop_correct": loop, "loop_null": loop,
         "crossover_correct": 1e6, "crossover_null": 1e6,
         "slope1_loop": -1 / 19, "slope2_loop": 1 / 14,
+        "kicks": {decks.VIN_LOW: QUIET, 0.07: QUIET}, "op1_edge": 128e-6,
     }
 
 
@@ -382,6 +419,33 @@ def test_evaluate_turns_with_the_extra_charge():
     assert down["residual_v"] < -45e-6
 
 
+def test_edge_case_adds_op1_gain_error_over_its_window():
+    blocks = synthetic_blocks()
+    nominal = bench.evaluate({"vin": decks.VIN_LOW, "vos1": 0.0, "dvt_op2": 0.0, "extra": 0}, blocks)
+    edge = bench.evaluate(bench.physical_cases()[0], blocks)
+    assert edge["terms_v"]["op1_finite_gain"] == pytest.approx(128e-6)
+    assert edge["hold1_v"] == pytest.approx(nominal["hold1_v"])
+    assert edge["residual_v"] == pytest.approx(nominal["residual_v"] + 128e-6, abs=1e-9)
+
+
+def test_physical_cases():
+    cases = {case["name"]: case for case in bench.physical_cases()}
+    assert cases["edge"]["edge"] and cases["edge"]["vin"] == decks.VIN_LOW
+    assert cases["low_supply_plus"]["vos1"] == pytest.approx(0.009)
+    assert cases["low_supply_minus"]["vos1"] == pytest.approx(-0.009)
+    assert {case["supply"] for name, case in cases.items() if name != "edge"} == {1.7}
+    assert all(case["physical"] for case in cases.values())
+    assert bench.shunt_after(cases["edge"]) == 0.07
+
+
+def test_edge_case_is_the_hold_rows_own():
+    rows = tomllib.loads((ROOT / "signoff" / "stayzero.toml").read_text())["spec"]
+    for name in ("edge_after_correct", "edge_coupling"):
+        (row,) = [row for row in rows if row["name"] == name]
+        assert row["at"] == pytest.approx(bench.EDGE)
+        assert "corners" not in row
+
+
 def test_case_shunt_level_keeps_op1_off_ground():
     assert bench.case_vin(0.17, 0.40) == decks.VIN_LOW
     assert bench.case_vin(0.63, 0.40) == decks.VIN_HIGH
@@ -400,6 +464,7 @@ def test_sized_cases_stay_inside_the_window():
     assert cases["vos1_low"]["vin"] == decks.VIN_LOW
     assert cases["dvt_op2_low"]["vin"] == decks.VIN_HIGH
     assert [cases[name]["extra"] for name in ("extra_up", "extra_down")] == [1, -1]
+    assert [name for name, case in cases.items() if not case["physical"]] == ["extra_up", "extra_down"]
 
 
 def test_worst_case_in_either_order():
@@ -422,7 +487,9 @@ def corner_record(corner, scale):
     terms = {"finite_gain": -4e-6 * scale, "injection": 0.2e-6, "op2_residual": -0.6e-6,
              "settling_correct": -0.02e-6, "settling_null": 0.01e-6, "extra_charge": 0.0}
     return {
-        "corner": corner, "vdd_v": 1.8, "temp_c": 27.0, "agreement_v": 0.3e-6 * scale, "cases_compared": 2,
+        "corner": corner, "vdd_v": 1.8, "temp_c": 27.0, "agreement_v": 0.3e-6 * scale, "cases_compared": 6,
+        "edge_difference_v": 0.4e-6 * scale, "threshold_v": 5e-6,
+        "edge": {"output_change_v": 1.3, "gain": 10150.0 / scale, "op1_finite_gain_v": 128.08e-6 * scale},
         "budget_case": "budget_plus",
         "cases": {"budget_plus": {"terms_v": terms, "droop_v": -0.3e-6, "residual_v": -5.0e-6 * scale}},
         "gain": {"ratio_error": 0.0, "loop_error": -0.0087, "total_error": -0.0087},
@@ -443,6 +510,17 @@ def test_budget_table_holds_every_corner(tmp_path):
     assert "-4.00" in text and "-8.00" in text
     assert "-10.00" in text
     assert "353" in text
+    # 1.3 V over 10150 and over half of that
+    assert "128.08" in text and "256.16" in text
+    assert "80.1" in text and "74.1" in text
+
+
+def test_budget_of_a_record_without_the_edge_fails(tmp_path):
+    record = corner_record("tt", 1.0)
+    del record["edge"]
+    (tmp_path / "model.json").write_text(json.dumps(record))
+    with pytest.raises(budget.BudgetError):
+        budget.document([tmp_path])
 
 
 def test_budget_without_a_run_fails(tmp_path):
