@@ -359,7 +359,7 @@ def selector_kick(header, netlist, vin, trim):
     the input error. OP2 runs open loop with its inputs on inp and fb, as in
     the hold bench before its next null step.
     """
-    return head("input selector kick on OP1's input error", header, netlist) + f"""
+    return head("input selector kick at OP1's input", header, netlist) + f"""
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 {supply(vin)}
 xcore   inp fb out adjin vref corr1 ib1 vdd 0 az_core
