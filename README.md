@@ -236,7 +236,7 @@ below.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `hold` | the blocks of stayzero, wired as in it with a series source for OP1's offset case, and bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold | `offset_uv`, `drift_uv` |
+| `hold` | the blocks of stayzero, wired as in it with a series source for OP1's offset case, and bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold, and for a run with an edge after corr1 opens a DC sweep of OP1's adjust pair | `offset_uv`, `drift_uv`, `edge_coupling_uv`, `adjust_ratio` |
 | `ac` | az_core, fbnet, 10 pF, bias, amplify phase | `bw_khz` |
 | `loop_signal` | as ac, loop broken at OP1's output | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `loop_null2` | op2, hold, insw, bias, az_core in the null OP2 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
@@ -246,7 +246,7 @@ below.
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by OP1 and OP2 | `settle_us` |
 | `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
-| `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and six transistor hold cases | `agreement_uv`, `cases_compared`, `model_*` (model figures) |
+| `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and nine transistor hold cases | `agreement_uv`, `cases_compared`, `model_edge_uv`, `model_*` (model figures) |
 | `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
 | `seq_reset` (command) | the RTL from unknown registers through reset, Icarus | `unknown_outputs` |
 | `seq_flow` (command) | `flow/seq_flow.sh`: the stock OpenROAD flow on sky130_fd_sc_hd at 1 MHz, then OpenSTA on the routed design at each Liberty corner with a 5 % derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
@@ -263,13 +263,18 @@ first counting edge to 4.5 us in the benches.
 
 The model (`model/stayzero_model.py`) gives the residual offset as the sum of
 injection, droop, OP2's finite gain, the settling of each nulling step and
-OP2's own residual, and adds the gain error and the folded sampling noise. Its
+OP2's own residual, and adds the gain error and the folded sampling noise. For
+an edge between correct steps it adds OP1's finite gain over the output move,
+and every case carries the input selector's kick when sense1 opens. Its
 command bench (`model/bench.py`) takes every parameter at the corner from small
 benches of the same netlists (the hold alone, DC sweeps of OP2's transfer and
-of both adjust pairs, the loop benches, `.noise` of OP1 and OP2, the amplify
-phase at DC) and compares the model with transistor hold cases whose residual
-is at least 30 uV. `make error_budget` writes `doc/error_budget.rst` from the
-model's runs of a sign-off run.
+of both adjust pairs, the loop benches, the gain bench over the edge, the
+selector letting go of fb, `.noise` of OP1 and OP2, the amplify phase at DC).
+It compares the model with physical transistor hold cases (threshold shifts,
+the edge of `edge_after_correct`, and OP1 and OP2 offsets 9 mV apart at 1.7 V,
+with the blocks rerun at 1.7 V) whose residual is at least 5 uV, and at least
+three must count at every corner. `make error_budget` writes
+`doc/error_budget.rst` from the model's runs of a sign-off run.
 
 The planted fault `tests/faults/op2_adjust_sense.patch` wires OP2's adjust pair
 with OP1's sense, and `signoff run` must see it fail the phase margin of the null
