@@ -420,3 +420,47 @@ ff_hot against its 8 uV share of the residual budget, and the total stays
 within the 50 uV limit, so the project row on that term is judged at tt. The
 folded noise is 302 to 394 nV/rtHz against the 240 nV/rtHz of the plan,
 because OP2's white noise is 52 nV/rtHz.
+
+10 Edge between corrections and physical model cases
+====================================================
+
+The figures of this section are from ``signoff sim signoff/stayzero.toml hold``
+and ``signoff sim signoff/stayzero.toml model`` at the corner named, with OP1
+and both hold networks as drawn and extracted.
+
+10.1 Hold nodes named only through LVS
+--------------------------------------
+
+The extraction that the benches simulate names the hold nodes of az_core
+``holdp`` and ``holdn`` only because LVS matches them with the schematic. The
+top cell carried no label on them, so a probe of ``xcore.holdp`` would lose its
+net in an extraction that LVS does not match, such as that of the planted via
+fault. Each hold bus now carries a label of its net on m4, without a port, and
+az_core still passes LVS and DRC.
+
+10.2 Selector kick split by the edge window
+-------------------------------------------
+
+In the edge case (a 5 to 70 mV edge 0.1 us after corr1 opens, measured from
+3 us after it) the first clock period of the window gave 132.6 uV at tt, the
+second 123.0 uV and every later one 128.15 uV. In the hold bench sense1 opens
+4 us after corr1, and the charge that the input selector releases onto fb
+moves OP1's input error by up to a few hundred microvolts for about 0.7 us.
+The net area of that kick is only -0.65 uV us, so a window that starts when
+corr1 opens takes it whole. The window of the edge case starts 0.1 us later
+and splits it into +4.47 and -5.11 uV us, so a model that held a constant there
+missed by 4.5 uV against the 3 uV of ``model_edge``. The model bench now
+simulates the selector letting go of fb with OP1's hold on its trim (+4.46 and
+-5.15 uV us at tt) and adds that waveform to every case before it takes the
+period means.
+
+10.3 Physical cases below 30 uV
+-------------------------------
+
+Of the physical cases only the edge case reached 30 uV at tt (132.6 uV), and it
+falls to 13 uV or less once OP1 has 100 dB. The threshold shifts give 6 to
+11 uV there and OP1 and OP2 offsets 9 mV apart at 1.7 V give -5.7 and 2.9 uV.
+A case now counts from 5 uV, at least three physical cases must count at every
+corner, and the extra-charge cases, whose model term is the measured jump of
+the same charge, never count. At tt six cases count and the worst difference
+is 1.25 uV.
