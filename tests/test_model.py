@@ -240,17 +240,57 @@ def test_agreement_picks_the_worst_in_either_order():
     assert model.agreement(pairs[::-1], 5e-6)[0] == pytest.approx(10e-6)
 
 
-def test_a_model_that_predicts_zero_fails_the_row():
-    zero = [(0.0, measured) for _, measured in FF_HOT]
-    worst, _ = model.agreement(zero, 30e-6)
+def test_agreement_over_fewer_than_three_cases_fails():
+    with pytest.raises(model.ModelError):
+        model.agreement([(0.0, 10e-6), (0.0, 50e-6), (0.0, 40e-6)], 30e-6)
+    with pytest.raises(model.ModelError):
+        model.agreement([(0.0, 10e-6), (0.0, 50e-6), (0.0, 4e-6)], 5e-6)
+    with pytest.raises(model.ModelError):
+        model.agreement([], 5e-6)
+
+
+# The edge case and the physical cases from the model bench's record at each
+# corner (signoff sim signoff/stayzero.toml model --corner C): terms, droop and
+# the selector's kick of the edge case, and model and transistor residuals.
+EDGE_RUNS = json.loads((CASES / "edge_cases.json").read_text())
+
+
+def edge_model(run, without=()):
+    terms = {key: value for key, value in run["terms_v"].items() if key not in without}
+    kick = (np.array(run["kick_time_s"]), np.array(run["kick_error_v"]))
+    return model.residual(terms, run["droop_v"] / model.HOLD, delay=bench.EDGE["delay"], kick=kick)
+
+
+@pytest.mark.parametrize("corner", sorted(EDGE_RUNS))
+def test_edge_model_meets_its_row(corner):
+    run = EDGE_RUNS[corner]
+    assert edge_model(run) == pytest.approx(run["residual_v"], abs=0.01e-6)
+    assert abs(edge_model(run) - run["transistors_v"]) <= 3e-6
+
+
+def test_edge_model_without_finite_gain_terms_fails_its_row():
+    misses = [edge_model(run, ("op1_finite_gain", "finite_gain")) - run["transistors_v"]
+              for run in EDGE_RUNS.values()]
+    assert max(abs(miss) for miss in misses) > 3e-6
+
+
+def test_edge_model_without_the_selector_kick_misses():
+    run = EDGE_RUNS["tt"]
+    flat = model.residual(run["terms_v"], run["droop_v"] / model.HOLD, delay=bench.EDGE["delay"])
+    assert abs(flat - run["transistors_v"]) > abs(edge_model(run) - run["transistors_v"])
+
+
+@pytest.mark.parametrize("corner", sorted(EDGE_RUNS))
+def test_physical_cases_agree(corner):
+    worst, count = model.agreement(EDGE_RUNS[corner]["physical"], bench.THRESHOLD, bench.LEAST_CASES)
+    assert worst <= 15e-6
+    assert count >= 3
+
+
+def test_a_model_that_predicts_zero_fails_on_the_physical_cases():
+    worst = max(model.agreement([(0.0, measured) for _, measured in run["physical"]],
+                                bench.THRESHOLD, bench.LEAST_CASES)[0] for run in EDGE_RUNS.values())
     assert worst > 15e-6
-
-
-def test_agreement_over_fewer_than_two_cases_fails():
-    with pytest.raises(model.ModelError):
-        model.agreement([(0.0, 10e-6), (0.0, 50e-6)], 30e-6)
-    with pytest.raises(model.ModelError):
-        model.agreement([], 30e-6)
 
 
 # -----------------------------------------------------------------------------
