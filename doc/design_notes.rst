@@ -464,3 +464,18 @@ A case now counts from 5 uV, at least three physical cases must count at every
 corner, and the extra-charge cases, whose model term is the measured jump of
 the same charge, never count. At tt six cases count and the worst difference
 is 1.25 uV.
+
+10.4 Edge case at ff_hot
+------------------------
+
+At ff_hot the model gives 32.5 uV for the edge case and the transistors 35.6
+uV, 3.10 uV apart against the 3 uV of ``model_edge``. After the edge the
+transistors hold 32.05 uV, and the same run without the edge holds 2.98 uV, so
+the edge adds 29.07 uV. The gain bench gives 27.07 uV (delta_out / A1 over the
+move). The selector kick deck, which holds OP1 in the same state with the input
+selector on fb, gives 28.46 uV between its two shunt levels, and the coupling
+onto the hold adds 0.43 uV (``edge_coupling``). The rest is the model's
+nominal residual, 1.88 uV against the transistors' 2.98 uV, the slow tail of
+the correct step that section 9.6 describes. At tt and ss_cold the edge case is
+met within 0.71 uV. The row stays in ``signoff/pending`` until OP1 has 100 dB,
+which divides the gain term, and with it most of this difference, by about ten.

@@ -50,11 +50,11 @@ EDGE = {"vin": VIN_LOW, "vstep": 0.065, "tstep": 47.1e-6, "delay": 3.1e-6}
 LOW_SUPPLY = 1.7                # supply of the 9 mV physical cases
 SELECTOR_OPENS = 4e-6           # sense1 opens 4 us after corr1 in the hold bench
 
-# Physical cases leave 3 to 13 uV at tt and ss_cold once OP1 has 100 dB, so a
-# threshold at twice the 15 uV limit would leave none there. A case counts
-# from 5 uV, which keeps those cases and leaves out the ones whose residual is
-# within a few microvolts of zero, where agreement says nothing. Extra-charge
-# cases never count.
+# The threshold-shift and 9 mV cases leave 3 to 12 uV at tt and ss_cold, and
+# the edge case falls to 13 uV or less once OP1 has 100 dB, so a threshold at
+# twice the 15 uV limit would compare almost none of them. A case counts from
+# 5 uV, which leaves out only residuals within a few microvolts of zero, where
+# agreement says nothing. Extra-charge cases never count.
 THRESHOLD = 5e-6
 LEAST_CASES = 3
 
