@@ -462,8 +462,11 @@ falls to 13 uV or less once OP1 has 100 dB. The threshold shifts give 6 to
 11 uV there and OP1 and OP2 offsets 9 mV apart at 1.7 V give -5.7 and 2.9 uV.
 A case now counts from 5 uV, at least three physical cases must count at every
 corner, and the extra-charge cases, whose model term is the measured jump of
-the same charge, never count. At tt six cases count and the worst difference
-is 1.25 uV.
+the same charge, never count. Six cases count at tt and seven at ss_cold and
+ff_hot, and the worst differences are 1.25, 7.83 and 4.95 uV. The 7.83 uV at
+ss_cold is the 9 mV case at 1.7 V that pulls OP1's output down in the correct
+step (model 3.15 uV, transistors 10.98 uV), where OP1 clips at ground as
+section 9.1 describes.
 
 10.4 Edge case at ff_hot
 ------------------------
@@ -477,5 +480,5 @@ selector on fb, gives 28.46 uV between its two shunt levels, and the coupling
 onto the hold adds 0.43 uV (``edge_coupling``). The rest is the model's
 nominal residual, 1.88 uV against the transistors' 2.98 uV, the slow tail of
 the correct step that section 9.6 describes. At tt and ss_cold the edge case is
-met within 0.71 uV. The row stays in ``signoff/pending`` until OP1 has 100 dB,
-which divides the gain term, and with it most of this difference, by about ten.
+met within 0.71 uV. The row stays in ``signoff/pending``. Once OP1 has 100 dB
+the gain term falls by about ten, and the case is to be judged again.
