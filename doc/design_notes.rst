@@ -464,9 +464,9 @@ A case now counts from 5 uV, at least three physical cases must count at every
 corner, and the extra-charge cases, whose model term is the measured jump of
 the same charge, never count. Six cases count at tt and seven at ss_cold and
 ff_hot, and the worst differences are 1.25, 7.83 and 4.95 uV. The 7.83 uV at
-ss_cold is the 9 mV case at 1.7 V that pulls OP1's output down in the correct
-step (model 3.15 uV, transistors 10.98 uV), where OP1 clips at ground as
-section 9.1 describes.
+ss_cold is the 9 mV case at 1.7 V with OP1's offset at -9 mV (model 3.15 uV,
+transistors 10.98 uV). Its cause has not been traced. It may be the clipping
+in the correct step that section 9.1 describes.
 
 10.4 Edge case at ff_hot
 ------------------------
