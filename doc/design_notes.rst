@@ -661,3 +661,65 @@ driver of attempt 7 the noise is 44.6, 42.8 and 45.3 nV/rtHz at tt, ss_cold
 and ff_hot in the scratch decks, and the signal loop keeps 62.5 deg at tt and
 59.2 deg at ff_hot at 70 mV (``signoff sim signoff/stayzero.toml loop_signal
 --schematic``).
+
+12 Edge between corrections and physical model cases
+====================================================
+
+The figures of this section are from ``signoff sim signoff/stayzero.toml hold``
+and ``signoff sim signoff/stayzero.toml model`` at the corner named, with OP1
+and both hold networks as drawn and extracted.
+
+12.1 Hold nodes named only through LVS
+--------------------------------------
+
+The extraction that the benches simulate names the hold nodes of az_core
+``holdp`` and ``holdn`` only because LVS matches them with the schematic. The
+top cell carried no label on them, so a probe of ``xcore.holdp`` would lose its
+net in an extraction that LVS does not match, such as that of the planted via
+fault. Each hold bus now carries a label of its net on m4, without a port, and
+az_core still passes LVS and DRC.
+
+12.2 Selector kick split by the edge window
+-------------------------------------------
+
+In the edge case (a 5 to 70 mV edge 0.1 us after corr1 opens, measured from
+3 us after it) the first clock period of the window gave 132.6 uV at tt, the
+second 123.0 uV and every later one 128.15 uV. In the hold bench sense1 opens
+4 us after corr1, and the charge that the input selector releases onto fb
+moves OP1's input error by up to a few hundred microvolts for about 0.7 us.
+The net area of that kick is only -0.65 uV us, so a window that starts when
+corr1 opens takes it whole. The window of the edge case starts 0.1 us later
+and splits it into +4.47 and -5.11 uV us, so a model that held a constant there
+missed by 4.5 uV against the 3 uV of ``model_edge``. The model bench now
+simulates the selector letting go of fb with OP1's hold on its trim (+4.46 and
+-5.15 uV us at tt) and adds that waveform to every case before it takes the
+period means.
+
+12.3 Physical cases below 30 uV
+-------------------------------
+
+Of the physical cases only the edge case reached 30 uV at tt (132.6 uV), and it
+falls to 13 uV or less once OP1 has 100 dB. The threshold shifts give 6 to
+11 uV there and OP1 and OP2 offsets 9 mV apart at 1.7 V give -5.7 and 2.9 uV.
+A case now counts from 5 uV, at least three physical cases must count at every
+corner, and the extra-charge cases, whose model term is the measured jump of
+the same charge, never count. Six cases count at tt and seven at ss_cold and
+ff_hot, and the worst differences are 1.25, 7.83 and 4.95 uV. The 7.83 uV at
+ss_cold is the 9 mV case at 1.7 V with OP1's offset at -9 mV (model 3.15 uV,
+transistors 10.98 uV). Its cause has not been traced. It may be the clipping
+in the correct step that section 9.1 describes.
+
+12.4 Edge case at ff_hot
+------------------------
+
+At ff_hot the model gives 32.5 uV for the edge case and the transistors 35.6
+uV, 3.10 uV apart against the 3 uV of ``model_edge``. After the edge the
+transistors hold 32.05 uV, and the same run without the edge holds 2.98 uV, so
+the edge adds 29.07 uV. The gain bench gives 27.07 uV (delta_out / A1 over the
+move). The selector kick deck, which holds OP1 in the same state with the input
+selector on fb, gives 28.46 uV between its two shunt levels, and the coupling
+onto the hold adds 0.43 uV (``edge_coupling``). The rest is the model's
+nominal residual, 1.88 uV against the transistors' 2.98 uV, the slow tail of
+the correct step that section 9.6 describes. At tt and ss_cold the edge case is
+met within 0.71 uV. The row stays in ``signoff/pending``. Once OP1 has 100 dB
+the gain term falls by about ten, and the case is to be judged again.
