@@ -9,20 +9,33 @@ namespace eval op1 {
     #--------------------------------------------------------------------------
 
     # MOS w is per finger. Pairs give nf per device, which is split over finger
-    # groups, and rows splits a long device into parallel rows.
+    # groups, and rows splits a long device into parallel rows. A resistor of
+    # length l is drawn as segments strips in series, l / segments long.
     variable size {
-        load        {model pfet_01v8        w 4    l 2    nf 28   rows 2}
-        tail        {model pfet_01v8        w 4    l 2    nf 8}
-        reference   {model pfet_01v8        w 4    l 2    nf 2}
-        adjust_tail {model pfet_01v8        w 4    l 2    nf 2}
-        input       {model pfet_01v8        w 5    l 2    nf 16}
-        adjust      {model pfet_01v8_lvt    w 4    l 2    nf 2}
-        mirror      {model nfet_01v8_lvt    w 5    l 4    nf 4}
-        driver      {model nfet_01v8        w 5    l 1    nf 16}
-        radjust     {model res_high_po_0p35 w 0.35 l 130  segments 8}
-        rmirror     {model res_high_po_1p41 w 1.41 l 87   segments 4}
-        rzero       {model res_high_po_0p69 w 0.69 l 8    segments 1}
-        cmiller     {w 14   l 14}
+        load         {model pfet_01v8        w 4    l 2    nf 28   rows 2}
+        tail         {model pfet_01v8        w 4    l 2    nf 8}
+        reference    {model pfet_01v8        w 4    l 2    nf 2}
+        adjust_tail  {model pfet_01v8        w 4    l 2    nf 2}
+        fold_leg     {model pfet_01v8        w 4    l 2    nf 2}
+        source_leg   {model pfet_01v8        w 4    l 2    nf 1}
+        input        {model pfet_01v8        w 5    l 2    nf 16}
+        adjust       {model pfet_01v8_lvt    w 4    l 2    nf 2}
+        source       {model pfet_01v8        w 4    l 4    nf 2}
+        pcascode     {model pfet_01v8        w 4    l 2    nf 2}
+        bias_diode   {model pfet_01v8        w 4    l 4    nf 1}
+        sink         {model nfet_01v8        w 4    l 4.5  nf 12}
+        cascode      {model nfet_01v8        w 4    l 4    nf 4}
+        fold_diode   {model nfet_01v8        w 1.2  l 4.5  nf 1}
+        source_diode {model nfet_01v8        w 1    l 8    nf 1}
+        bias_sink    {model nfet_01v8        w 1    l 8    nf 1}
+        driver       {model nfet_01v8        w 5    l 0.5  nf 8}
+        radjust      {model res_high_po_0p35 w 0.35 l 130  segments 8}
+        rsource      {model res_high_po_0p35 w 0.35 l 50   segments 4}
+        rbias        {model res_high_po_0p35 w 0.35 l 100  segments 10}
+        rfold        {model res_high_po_0p35 w 0.35 l 28   segments 4}
+        rsink        {model res_high_po_0p35 w 0.35 l 8    segments 2}
+        rzero        {model res_high_po_0p69 w 0.69 l 8    segments 1}
+        cmiller      {w 14   l 14}
     }
 
     # Group order, A and B the two halves of a pair, D a dummy. The adjust
@@ -31,7 +44,10 @@ namespace eval op1 {
     variable pattern {
         input    {DABBAD DBAABD}
         adjust   {DBAABD}
-        mirror   {DABBAD}
+        sink     {DABBAD DBAABD}
+        cascode  {DABBAD}
+        source   {DABBAD}
+        pcascode {DABBAD}
         resistor ABBA
     }
 
@@ -48,6 +64,7 @@ namespace eval op1 {
     variable res_ring_gap 1.0
     variable ring_width   0.41
     variable block_gap    2.0
+    variable array_gap    2.0
     variable column_pitch 1.2
 
     # res_high_po contact head length, the same for every width
@@ -58,8 +75,10 @@ namespace eval op1 {
     variable left_pins {adjp adjn}
     variable top_pins  {vdd ibias inp inn}
     variable bottom_pins {out vss}
-    variable right_order {vdd ibias tail inp inn first mirror first_source
-                          mirror_source out vss}
+    variable right_order {vdd ibias inp inn tail fold_out fold_in mirror first
+                          fold_gate source_in source_out source_in_r
+                          source_out_r bias_p bias_p_r source_bias fold_bias_r
+                          sink_in_r sink_out_r out vss}
 
     variable links {}
     variable pins  {}
@@ -166,53 +185,22 @@ proc op1::pad_offset {model} {
 }
 
 # Groups are dicts {name model w l nf d g s dummy}. Devices are placed left to
-# right on one centre line. The row's bounds and its diffusion and gate tracks
-# are returned.
+# right. The diffusion tracks run across the devices when they fit there, and
+# otherwise below them. The row's bounds and its tracks are returned.
 proc op1::mos_row {x0 y0 groups} {
     variable group_gap
     variable track_pitch
     variable track_width
 
-    set height 0
+    # track nets
     set wmin 1e9
     set wmax 0
+    set diff_nets {}
+    set gate_nets {}
     foreach group $groups {
         set w [dict get $group w]
         set wmin [expr {min($wmin, $w)}]
         set wmax [expr {max($wmax, $w)}]
-    }
-
-    # devices
-    set placed {}
-    set x $x0
-    foreach group $groups {
-        dict with group {
-            set bounds [device $name $model $x $y0 w $w l $l nf $nf guard 0]
-        }
-        lassign $bounds bx1 by1 bx2 by2
-        set height [expr {max($height, $by2 - $by1)}]
-        lappend placed $bounds
-        set x [expr {$bx2 + $group_gap}]
-    }
-    set cy [grid [expr {$y0 + $height / 2.0}]]
-    set x1 $x0
-    set x2 [expr {$x - $group_gap}]
-
-    # Centre every device on the row line
-    foreach group $groups bounds $placed {
-        lassign $bounds bx1 by1 bx2 by2
-        set shift [expr {$cy - ($by1 + $by2) / 2.0}]
-        if {abs($shift) > 0.001} {
-            select cell [dict get $group name]
-            move n [format %.3fum [grid $shift]]
-            select clear
-        }
-    }
-
-    # track nets
-    set diff_nets {}
-    set gate_nets {}
-    foreach group $groups {
         foreach key {d s} {
             set net [dict get $group $key]
             if {$net ni $diff_nets} {lappend diff_nets $net}
@@ -227,11 +215,76 @@ proc op1::mos_row {x0 y0 groups} {
     if {$count > 1} {
         set pitch [expr {min($track_pitch, ($wmin - 0.5) / ($count - 1))}]
     }
+    set below [expr {$pitch < 0.5}]
+
+    # Rows with tracks below draw gate contacts on top only, so the diffusion
+    # stubs can run down past the fingers. Such devices are aligned on their
+    # diffusion's lower edge, 0.13 um above the poly end of an nfet.
+    if {$below} {
+        foreach group $groups {
+            if {![string match n* [dict get $group model]]} {
+                error "[dict get $group name]: tracks below a row need an nfet"
+            }
+        }
+        set diff_y1 [expr {$y0 + $count * $track_pitch + 0.3}]
+        set cy [grid [expr {$diff_y1 + $wmax / 2.0}]]
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {}
+    }
+
+    # devices
+    set placed {}
+    set x $x0
+    foreach group $groups {
+        dict with group {
+            if {$below} {
+                set bounds [device $name $model $x [expr {$diff_y1 - 0.13}] \
+                    w $w l $l nf $nf guard 0 {*}$contacts]
+            } else {
+                set bounds [device $name $model $x $y0 \
+                    w $w l $l nf $nf guard 0]
+            }
+        }
+        lappend placed $bounds
+        set x [expr {[lindex $bounds 2] + $group_gap}]
+    }
+    set x1 $x0
+    set x2 [expr {$x - $group_gap}]
+
+    # Centre every device on the row line, or on its diffusion's centre
+    # when the tracks are below
+    if {!$below} {
+        set height 0
+        foreach bounds $placed {
+            lassign $bounds bx1 by1 bx2 by2
+            set height [expr {max($height, $by2 - $by1)}]
+        }
+        set cy [grid [expr {$y0 + $height / 2.0}]]
+        foreach group $groups bounds $placed {
+            lassign $bounds bx1 by1 bx2 by2
+            set shift [expr {$cy - ($by1 + $by2) / 2.0}]
+            if {abs($shift) > 0.001} {
+                select cell [dict get $group name]
+                move n [format %.3fum [grid $shift]]
+                select clear
+            }
+        }
+        set row_y1 [expr {$cy - $height / 2.0}]
+    } else {
+        set row_y1 $y0
+    }
+
+    # track heights
     set diff_tracks {}
     set k 0
     foreach net $diff_nets {
-        dict set diff_tracks $net \
-            [grid [expr {$cy + ($k - ($count - 1) / 2.0) * $pitch}]]
+        if {$below} {
+            set ty [expr {$diff_y1 - 0.45 - $k * $track_pitch}]
+        } else {
+            set ty [expr {$cy + ($k - ($count - 1) / 2.0) * $pitch}]
+        }
+        dict set diff_tracks $net [grid $ty]
         incr k
     }
     set gate_tracks {}
@@ -247,8 +300,9 @@ proc op1::mos_row {x0 y0 groups} {
         dict with group {
             lassign $bounds bx1 by1 bx2 by2
             set cx [expr {($bx1 + $bx2) / 2.0}]
+            set dy [expr {$below ? $diff_y1 + $w / 2.0 : $cy}]
             set finger [expr {$l + 0.29}]
-            set pad_y [expr {$cy + $w / 2.0 + [pad_offset $model]}]
+            set pad_y [expr {$dy + $w / 2.0 + [pad_offset $model]}]
             set bar_y1 [expr {$pad_y - 0.115}]
             set bar_y2 [expr {$pad_y + 0.115}]
             set first [expr {$cx - ($nf - 1) / 2.0 * $finger}]
@@ -261,11 +315,16 @@ proc op1::mos_row {x0 y0 groups} {
             for {set j 0} {$j <= $nf} {incr j} {
                 set sx [expr {$cx + ($j - $nf / 2.0) * $finger}]
                 set net [expr {$j % 2 == 0 ? $d : $s}]
-                via 1 $sx [dict get $diff_tracks $net]
+                set ty [dict get $diff_tracks $net]
+                if {$below} {
+                    rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] \
+                        [expr {$dy - $w / 2.0 + 0.2}]
+                }
+                via 1 $sx $ty
             }
             if {$dummy} {
                 set sx [expr {$cx - $nf / 2.0 * $finger}]
-                rect m1 [expr {$sx - 0.115}] [expr {$cy + $w / 2.0 - 0.1}] \
+                rect m1 [expr {$sx - 0.115}] [expr {$dy + $w / 2.0 - 0.1}] \
                     [expr {$sx + 0.115}] $bar_y2
             } else {
                 set ty [dict get $gate_tracks $g]
@@ -288,7 +347,7 @@ proc op1::mos_row {x0 y0 groups} {
     if {[dict size $gate_tracks] > 0} {
         set top [expr {max($top, [lindex [dict values $gate_tracks] end] + 0.18)}]
     }
-    return [list bounds [list $x1 [expr {$cy - $height / 2.0}] $x2 $top] \
+    return [list bounds [list $x1 $row_y1 $x2 $top] \
         tracks [concat $diff_tracks $gate_tracks]]
 }
 
@@ -410,9 +469,11 @@ proc op1::split_rows {key name d g s} {
 # Resistor arrays
 #------------------------------------------------------------------------------
 
-# Two resistors as one array of equal segments, interleaved by the pattern
-# and joined in series on m2 at alternate ends. Returns the array's bounds
-# and its end connections {net strip end} for external nets.
+# Resistors of one size as one array of equal strips, joined in series on m2
+# at alternate ends. A pair is interleaved by the pattern between two dummy
+# strips. Chains map A and B to {start finish}, and each chain enters its
+# first strip at the top. Returns the array's bounds and its end connections
+# {net strip end}.
 proc op1::res_array {key name x y chains} {
     variable size
     variable pattern
@@ -420,24 +481,34 @@ proc op1::res_array {key name x y chains} {
     set segments [dict get $spec segments]
     set w [dict get $spec w]
     set length [expr {[dict get $spec l] / double($segments)}]
-    set count [expr {2 * $segments + 2}]
+    if {abs($length * 200 - round($length * 200)) > 1e-6} {
+        error "$key: a strip of [dict get $spec l] / $segments um is off the grid"
+    }
+    set pair [expr {[dict size $chains] == 2}]
+    set count [expr {$pair ? 2 * $segments + 2 : $segments}]
     set bounds [device $name [dict get $spec model] $x $y \
         l $length nx $count guard 0]
     lassign $bounds bx1 by1 bx2 by2
-    set pitch [expr {($bx2 - $bx1 - $w) / ($count - 1)}]
+    set pitch [expr {$count > 1 ? ($bx2 - $bx1 - $w) / ($count - 1) : 0}]
 
-    # strips of each chain in order, a dummy strip at either end
-    set order [dict get $pattern resistor]
+    # strips of each chain in order
     set strips [dict create A {} B {}]
-    for {set i 1} {$i < $count - 1} {incr i} {
-        set letter [string index $order [expr {($i - 1) % [string length $order]}]]
-        dict lappend strips $letter $i
+    if {$pair} {
+        set order [dict get $pattern resistor]
+        for {set i 1} {$i < $count - 1} {incr i} {
+            set letter [string index $order [expr {($i - 1) % [string length $order]}]]
+            dict lappend strips $letter $i
+        }
+        set dummies [list 0 [expr {$count - 1}]]
+    } else {
+        for {set i 0} {$i < $count} {incr i} {dict lappend strips A $i}
+        set dummies {}
     }
 
-    # end connections, each chain entering its first segment at the top
+    # end connections
     set points {}
-    foreach letter {A B} {
-        lassign [dict get $chains $letter] start finish
+    dict for {letter ends} $chains {
+        lassign $ends start finish
         set end top
         set net $start
         set index 0
@@ -449,13 +520,13 @@ proc op1::res_array {key name x y chains} {
             incr index
         }
     }
-    return [list name $name bounds $bounds pitch $pitch w $w points $points \
-        dummies [list 0 [expr {$count - 1}]]]
+    return [list name $name bounds $bounds pitch $pitch w $w length $length \
+        points $points dummies $dummies]
 }
 
-# m2 joints and exits of resistor arrays inside one ring. Exits run to the
-# ring's side of their net's column, and dummy strips tie to the ring on m1
-# at both ends.
+# m2 joints and exits of the resistor arrays inside one ring. Exits run to
+# the ring's side of their net's column. Dummy strips and ends on the ring's
+# own net tie to the ring on m1.
 proc op1::res_wires {arrays x1 y1 x2 y2 ring_net} {
     variable head
     variable level_pitch
@@ -474,6 +545,7 @@ proc op1::res_wires {arrays x1 y1 x2 y2 ring_net} {
         }
         foreach end {top bottom} {
             set head_y [expr {$end eq "top" ? $by2 - $head / 2.0 : $by1 + $head / 2.0}]
+            set ring_y [expr {$end eq "top" ? $y2 - $band : $y1 + $band}]
 
             # net spans, exits widened to the ring side
             set spans [dict create]
@@ -481,6 +553,10 @@ proc op1::res_wires {arrays x1 y1 x2 y2 ring_net} {
                 lassign $point net strip point_end
                 if {$point_end ne $end} {continue}
                 set sx [expr {$bx1 + $w / 2.0 + $strip * $pitch}]
+                if {$net eq $ring_net} {
+                    vwire m1 $sx $head_y $ring_y 0.3
+                    continue
+                }
                 if {[dict exists $spans $net]} {
                     lassign [dict get $spans $net] lo hi xs
                 } else {
@@ -522,7 +598,7 @@ proc op1::res_wires {arrays x1 y1 x2 y2 ring_net} {
             }
             set count [llength $level_end]
             if {($count - 1) * $level_pitch + 0.36 > $head - 0.06} {
-                error "[dict get $array bounds]: $count levels do not fit a head"
+                error "[dict get $array name]: $count levels do not fit a head"
             }
             foreach {net span} $ordered {
                 lassign $span lo hi xs
@@ -533,12 +609,9 @@ proc op1::res_wires {arrays x1 y1 x2 y2 ring_net} {
                 if {$net in $external} {
                     if {[side $net] eq "left"} {
                         link $net $lo $ly
-                        set ring_x [expr {$x1 + $band}]
                     } else {
                         link $net $hi $ly
-                        set ring_x [expr {$x2 - $band}]
                     }
-                    if {$net eq $ring_net} {via 1 $ring_x $ly}
                 }
             }
         }
@@ -553,6 +626,61 @@ proc op1::shift_array {array dy} {
     lassign [dict get $array bounds] x1 y1 x2 y2
     dict set array bounds [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
     return $array
+}
+
+# Arrays side by side on one lower edge inside a tap ring of kind p. The
+# first array's exits leave to the left. The others exit to the right at
+# their top ends, above every array further right, so they are placed from
+# the longest strips to the shortest. Returns the ring's bounds.
+proc op1::res_block {x0 y0 ring_net left right} {
+    variable res_ring_gap
+    variable ring_width
+    variable array_gap
+    variable head
+
+    set inner [expr {$res_ring_gap + $ring_width}]
+    set x [expr {$x0 + $inner}]
+    set y [expr {$y0 + $inner}]
+    set arrays {}
+    set lengths {}
+    foreach item $right {
+        lassign $item key name chains
+        lappend lengths [list [expr {[dict get $op1::size $key l] / \
+            double([dict get $op1::size $key segments])}] $item]
+    }
+    set order [list $left]
+    foreach item [lsort -real -decreasing -index 0 $lengths] {
+        lappend order [lindex $item 1]
+    }
+
+    set previous {}
+    foreach item $order {
+        lassign $item key name chains
+        set array [res_array $key $name $x $y $chains]
+        lassign [dict get $array bounds] bx1 by1 bx2 by2
+        if {abs($by1 - $y) > 0.001} {
+            set array [shift_array $array [expr {$y - $by1}]]
+        }
+        if {$previous ne "" && $item ne $left} {
+            set step [expr {[dict get $previous length] - [dict get $array length]}]
+            if {$step < $head} {
+                error "$name: strips must be $head um shorter than those on its left"
+            }
+        }
+        if {$item ne $left} {set previous $array}
+        lappend arrays $array
+        set x [expr {$bx2 + $array_gap}]
+    }
+
+    set x2 [expr {$x - $array_gap + $inner}]
+    set top 0
+    foreach array $arrays {
+        set top [expr {max($top, [lindex [dict get $array bounds] 3])}]
+    }
+    set y2 [expr {$top + $inner}]
+    ring p $x0 $y0 $x2 $y2
+    res_wires $arrays $x0 $y0 $x2 $y2 $ring_net
+    return [list $x0 $y0 $x2 $y2]
 }
 
 #------------------------------------------------------------------------------
@@ -689,7 +817,6 @@ proc op1::block_above {kind net rows} {
 proc draw_op1 {} {
     set op1::links {}
     set op1::pins {}
-    set size $op1::size
     snap internal
     load op1 -force
     box values 0 0 0 0
@@ -697,61 +824,66 @@ proc draw_op1 {} {
     set left_x 0.9
     set x0 [expr {$left_x + [llength $op1::left_nets] * $op1::column_pitch + 1.0}]
     set gap $op1::block_gap
+    set right $x0
 
-    # resistor arrays
-    set y 1.0
-    set inner [expr {$op1::res_ring_gap + $op1::ring_width}]
-    set radjust [op1::res_array radjust xradjust [expr {$x0 + $inner}] \
-        [expr {$y + $inner}] {A {adjust adjust_p} B {adjust adjust_n}}]
-    lassign [dict get $radjust bounds] ax1 ay1 ax2 ay2
-    set rmirror [op1::res_array rmirror xrmirror [expr {$ax2 + 2.0}] \
-        [expr {$y + $inner}] {A {first_source vss} B {mirror_source vss}}]
-    lassign [dict get $rmirror bounds] mx1 my1 mx2 my2
-    set rx2 [expr {$mx2 + $inner}]
+    # compensation
+    lassign [op1::compensation $x0 1.0] - - kx2 ky2
+    set right [expr {max($right, $kx2)}]
+    set y [expr {$ky2 + $gap}]
 
-    # The compensation sits beside the arrays, under the exits that leave
-    # the mirror resistors at their top contacts. The arrays are raised when
-    # it does not fit.
-    lassign [op1::compensation [expr {$rx2 + 1.5}] $y] kx1 ky1 kx2 ky2
-    set rise [expr {$ky2 + 1.0 - ($my2 - $op1::head)}]
-    if {$rise > 0} {
-        set radjust [op1::shift_array $radjust $rise]
-        set rmirror [op1::shift_array $rmirror $rise]
-        lassign [dict get $radjust bounds] ax1 ay1 ax2 ay2
-        lassign [dict get $rmirror bounds] mx1 my1 mx2 my2
-    }
-    set ry1 [expr {min($ay1, $my1) - $inner}]
-    set ry2 [expr {max($ay2, $my2) + $inner}]
-    op1::ring p $x0 $ry1 $rx2 $ry2
-    op1::res_wires [list $radjust $rmirror] $x0 $ry1 $rx2 $ry2 vss
-    set right $kx2
-    set y [expr {max($ry2, $ky2) + $gap}]
+    # resistors
+    lassign [op1::res_block $x0 $y vss \
+        {radjust xradjust {A {adjust adjust_p} B {adjust adjust_n}}} \
+        [list {rsource xrsource {A {vdd source_in_r} B {vdd source_out_r}}} \
+              {rbias xrbias {A {vdd bias_p_r}}} \
+              {rfold xrfold {A {fold_bias_r vss}}} \
+              {rsink xrsink {A {sink_in_r vss} B {sink_out_r vss}}}]] \
+        - - rx2 ry2
+    set right [expr {max($right, $rx2)}]
+    set y [expr {$ry2 + $gap}]
 
-    # NMOS mirror and second stage
-    set rows [op1::pair_rows mirror \
-        {name xmirror_out d first g mirror s first_source} \
-        {name xmirror_in d mirror g mirror s mirror_source} vss]
-    lappend rows [list [op1::single driver xdriver out first vss]]
+    # NMOS references, driver, cascodes and sinks
+    set rows [list [list \
+        [op1::single driver xdriver out first vss] \
+        [op1::single fold_diode xfold_diode fold_gate fold_gate fold_bias_r] \
+        [op1::single source_diode xsource_diode source_bias source_bias vss] \
+        [op1::single bias_sink xbias_sink bias_p source_bias vss]]]
+    lappend rows {*}[op1::pair_rows cascode \
+        {name xcascode_out d first g fold_gate s fold_out} \
+        {name xcascode_in d mirror g fold_gate s fold_in} vss]
+    lappend rows {*}[op1::pair_rows sink \
+        {name xsink_out d fold_out g mirror s sink_out_r} \
+        {name xsink_in d fold_in g mirror s sink_in_r} vss]
     op1::block_above p vss $rows
 
     # adjust pair
     set rows [op1::pair_rows adjust \
-        {name xadjp d first g adjp s adjust_p} \
-        {name xadjn d mirror g adjn s adjust_n} adjust]
+        {name xadjp d fold_out g adjp s adjust_p} \
+        {name xadjn d fold_in g adjn s adjust_n} adjust]
     op1::block_above n adjust $rows
 
     # input pair
     set rows [op1::pair_rows input \
-        {name xinp d first g inp s tail} \
-        {name xinn d mirror g inn s tail} tail]
+        {name xinp d fold_out g inp s tail} \
+        {name xinn d fold_in g inn s tail} tail]
     op1::block_above n tail $rows
 
-    # PMOS current sources
-    set rows [op1::split_rows load xload out ibias vdd]
+    # PMOS cascodes, sources, references and load
+    set rows [op1::pair_rows pcascode \
+        {name xpcascode_out d first g vss s source_out} \
+        {name xpcascode_in d mirror g vss s source_in} vdd]
+    set sources [op1::pair_rows source \
+        {name xsource_out d source_out g bias_p s source_out_r} \
+        {name xsource_in d source_in g bias_p s source_in_r} vdd]
+    lappend rows [concat [lindex $sources 0] \
+        [list [op1::single bias_diode xbias_diode bias_p bias_p bias_p_r]]]
     lappend rows \
         [list [op1::single tail xtail tail ibias vdd] \
               [op1::single reference xreference ibias ibias vdd] \
-              [op1::single adjust_tail xadjust_tail adjust ibias vdd]]
+              [op1::single adjust_tail xadjust_tail adjust ibias vdd] \
+              [op1::single fold_leg xfold_leg fold_gate ibias vdd] \
+              [op1::single source_leg xsource_leg source_bias ibias vdd]]
+    lappend rows {*}[op1::split_rows load xload out ibias vdd]
     set top [expr {[op1::block_above n vdd $rows] + 1.0}]
 
     # columns and pins
