@@ -162,6 +162,17 @@ proc op1::ring {kind x1 y1 x2 y2} {
     }
 }
 
+# Tap band across a ring, joined to its sides in li
+proc op1::tap_band {kind x1 y x2} {
+    variable ring_width
+    set y2 [expr {$y + $ring_width}]
+    set inset 0.12
+    rect ${kind}sd $x1 $y $x2 $y2
+    rect li $x1 $y $x2 $y2
+    rect ${kind}sc [expr {$x1 + $inset}] [expr {$y + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
 # Route a net from x y on m2 to its column, recorded for later
 proc op1::link {net x y} {
     variable links
@@ -363,8 +374,17 @@ proc op1::mos_block {x0 y0 kind ring_net rows} {
     set x [expr {$x0 + $inner}]
     set y [expr {$y0 + $inner}]
     set results {}
+    set taps {}
     set x2 $x
+
+    # A block of more than two rows puts a tap band between its rows, to
+    # keep every diffusion within the 15 um of the latch-up rules.
     foreach groups $rows {
+        if {[llength $results] > 0 && [llength $rows] > 2} {
+            set tap_y [expr {$y - $row_gap + $ring_gap}]
+            lappend taps $tap_y
+            set y [expr {$tap_y + $ring_width + $ring_gap}]
+        }
         set row [mos_row $x $y $groups]
         lappend results $row
         lassign [dict get $row bounds] rx1 ry1 rx2 ry2
@@ -374,6 +394,9 @@ proc op1::mos_block {x0 y0 kind ring_net rows} {
     set y2 [expr {$y - $row_gap + $inner}]
     set x2 [expr {$x2 + $inner}]
     ring $kind $x0 $y0 $x2 $y2
+    foreach tap_y $taps {
+        tap_band $kind $x0 $tap_y $x2
+    }
     if {$kind eq "n"} {
         rect nwell [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] \
             [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
