@@ -420,3 +420,29 @@ ff_hot against its 8 uV share of the residual budget, and the total stays
 within the 50 uV limit, so the project row on that term is judged at tt. The
 folded noise is 302 to 394 nV/rtHz against the 240 nV/rtHz of the plan,
 because OP2's white noise is 52 nV/rtHz.
+
+10 Drawn folded cascode
+=======================
+
+10.1 Latch-up distance in tall blocks
+-------------------------------------
+
+The first drawing of the folded-cascode OP1 put four rows of NMOS devices
+(sinks, cascodes, driver and references) in one p-tap ring and five rows of
+PMOS devices in one n-tap ring. Magic's DRC reported 11 LU.2 and 7 LU.3 errors
+(diffusion more than 15 um from a tap) in the middle rows, which the KLayout
+deck does not check. Every block of more than two rows now has a tap band
+across the ring between its rows.
+
+10.2 Correction from a large starting error
+-------------------------------------------
+
+The hold bench starts OP1's hold from the DC operating point, in which the hold
+nodes float, so their level depends on the path of gmin stepping. With the
+parasitics of the first drawing, tt sample 3 started at -3.1 mV of input error.
+In each correct step OP1's output sat at the low rail for about 3 us of the
+4.5 us, and the measured frame ended at -1005 uV. The same core without its
+extracted capacitors started at -0.1 mV and ended at 0.1 uV. After the tap
+bands every tt sample started within 1.75 mV and the row gave 3.7 uV. The
+drawing moved the starting point, and the bench is left as it is, but a start
+3.1 mV from the null was not corrected within its two frames.
