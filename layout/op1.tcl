@@ -80,9 +80,6 @@ namespace eval op1 {
                           source_out_r bias_p bias_p_r source_bias fold_bias_r
                           sink_in_r sink_out_r out vss}
 
-    # Side of the column channel for the stack being drawn
-    variable channel_side right
-
     variable links {}
     variable pins  {}
 }
@@ -185,9 +182,8 @@ proc op1::link {net x y} {
 proc op1::side {net} {
     variable left_nets
     variable left_pins
-    variable channel_side
     if {$net in $left_nets || $net in $left_pins} {return left}
-    return $channel_side
+    return right
 }
 
 #------------------------------------------------------------------------------
@@ -406,10 +402,7 @@ proc op1::mos_block {x0 y0 kind ring_net rows} {
             [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     }
 
-    # Tracks of the ring's own net end on the ring, which joins them, and
-    # only the first goes on to its column.
     set band [expr {$ring_width / 2.0}]
-    set ring_linked 0
     foreach row $results {
         lassign [dict get $row bounds] rx1 ry1 rx2 ry2
         foreach {net ty} [dict get $row tracks] {
@@ -420,15 +413,10 @@ proc op1::mos_block {x0 y0 kind ring_net rows} {
                 set edge [expr {$rx2 + 0.2}]
                 set ring_x [expr {$x2 - $band}]
             }
-            if {$net ne $ring_net} {
-                link $net $edge $ty
-                continue
-            }
-            hwire m2 $ty $edge $ring_x
-            via 1 $ring_x $ty
-            if {!$ring_linked} {
-                link $net $edge $ty
-                set ring_linked 1
+            link $net $edge $ty
+            if {$net eq $ring_net} {
+                hwire m2 $ty $edge $ring_x
+                via 1 $ring_x $ty
             }
         }
     }
@@ -775,75 +763,6 @@ proc op1::pin {name layer x1 y1 x2 y2} {
     dict set pins $name [list $layer [grid $x1] [grid $y1] [grid $x2] [grid $y2]]
 }
 
-# Width of the column channel
-proc op1::channel_width {} {
-    variable right_order
-    variable column_pitch
-    set width 0
-    foreach net $right_order {
-        set width [expr {$width + ($net in {vdd vss} ? 1.0 : 0.5) + $column_pitch - 0.5}]
-    }
-    return $width
-}
-
-# Column order in the channel. A net reached from the left at some height
-# goes left of every other net reached from the right near that height, so
-# that their m2 links cannot meet. Otherwise right_order holds.
-proc op1::channel_order {right_x} {
-    variable links
-    variable left_nets
-    variable left_pins
-    variable right_order
-
-    set after [dict create]
-    set count [dict create]
-    foreach net $right_order {
-        dict set after $net {}
-        dict set count $net 0
-    }
-    set from_left {}
-    set from_right {}
-    foreach item $links {
-        lassign $item net lx ly
-        if {$net in $left_nets || $net in $left_pins} {continue}
-        if {$lx < $right_x} {
-            lappend from_left [list $net $ly]
-        } else {
-            lappend from_right [list $net $ly]
-        }
-    }
-    foreach left $from_left {
-        lassign $left net_a y_a
-        foreach right $from_right {
-            lassign $right net_b y_b
-            if {$net_a ne $net_b && abs($y_a - $y_b) < 0.6 &&
-                $net_b ni [dict get $after $net_a]} {
-                dict lappend after $net_a $net_b
-                dict incr count $net_b
-            }
-        }
-    }
-
-    set order {}
-    set remaining $right_order
-    while {[llength $remaining] > 0} {
-        set next ""
-        foreach net $remaining {
-            if {[dict get $count $net] == 0} {
-                set next $net
-                break
-            }
-        }
-        if {$next eq ""} {
-            error "no column order keeps the links of $remaining apart"
-        }
-        lappend order $next
-        set remaining [lsearch -all -inline -not -exact $remaining $next]
-        foreach net [dict get $after $next] {dict incr count $net -1}
-    }
-    return $order
-}
-
 # Every recorded link is carried on m2 to its net's m3 column, or to the left
 # edge for a left pin
 proc op1::columns {left_x right_x top} {
@@ -862,7 +781,7 @@ proc op1::columns {left_x right_x top} {
         set x [expr {$x + $column_pitch}]
     }
     set x $right_x
-    foreach net [channel_order $right_x] {
+    foreach net $right_order {
         set width [expr {$net in {vdd vss} ? 1.0 : 0.5}]
         set x [expr {$x + $width / 2.0}]
         dict set column $net [list $x $width]
@@ -882,21 +801,8 @@ proc op1::columns {left_x right_x top} {
         }
         lassign [dict get $column $net] cx
         hwire m2 $ly $lx $cx
-
-        # A link that meets its column next to another of the same net
-        # joins that one's via on m2, because two cuts would be too close.
-        set near ""
-        if {[dict exists $spans $net]} {
-            foreach y [dict get $spans $net] {
-                if {abs($y - $ly) < 0.6} {set near $y}
-            }
-        }
-        if {$near eq ""} {
-            via 2 $cx $ly
-            dict lappend spans $net $ly
-        } else {
-            vwire m2 $cx $near $ly 0.36
-        }
+        via 2 $cx $ly
+        dict lappend spans $net $ly
     }
 
     dict for {net ys} $spans {
@@ -934,7 +840,6 @@ proc op1::block_above {kind net rows} {
 proc draw_op1 {} {
     set op1::links {}
     set op1::pins {}
-    set op1::channel_side right
     snap internal
     load op1 -force
     box values 0 0 0 0
@@ -943,10 +848,6 @@ proc draw_op1 {} {
     set x0 [expr {$left_x + [llength $op1::left_nets] * $op1::column_pitch + 1.0}]
     set gap $op1::block_gap
     set right $x0
-
-    #--------------------------------------------------------------------------
-    # Left stack, exits to the right
-    #--------------------------------------------------------------------------
 
     # compensation
     lassign [op1::compensation $x0 1.0] - - kx2 ky2
@@ -964,36 +865,6 @@ proc draw_op1 {} {
     set right [expr {max($right, $rx2)}]
     set y [expr {$ry2 + $gap}]
 
-    # adjust pair
-    set rows [op1::pair_rows adjust \
-        {name xadjp d fold_out g adjp s adjust_p} \
-        {name xadjn d fold_in g adjn s adjust_n} adjust]
-    op1::block_above n adjust $rows
-
-    # input pair
-    set rows [op1::pair_rows input \
-        {name xinp d fold_out g inp s tail} \
-        {name xinn d fold_in g inn s tail} tail]
-    op1::block_above n tail $rows
-
-    # PMOS references
-    set rows [list [list \
-        [op1::single tail xtail tail ibias vdd] \
-        [op1::single reference xreference ibias ibias vdd] \
-        [op1::single adjust_tail xadjust_tail adjust ibias vdd] \
-        [op1::single fold_leg xfold_leg fold_gate ibias vdd] \
-        [op1::single source_leg xsource_leg source_bias ibias vdd]]]
-    set top [op1::block_above n vdd $rows]
-
-    #--------------------------------------------------------------------------
-    # Right stack beyond the column channel, exits to the left
-    #--------------------------------------------------------------------------
-
-    set channel_x [expr {$right + 1.5}]
-    set x0 [expr {$channel_x + [op1::channel_width] + 1.5}]
-    set op1::channel_side left
-    set y 1.0
-
     # NMOS references, driver, cascodes and sinks
     set rows [list [list \
         [op1::single driver xdriver out first vss] \
@@ -1008,7 +879,19 @@ proc draw_op1 {} {
         {name xsink_in d fold_in g mirror s sink_in_r} vss]
     op1::block_above p vss $rows
 
-    # PMOS cascodes, sources and load
+    # adjust pair
+    set rows [op1::pair_rows adjust \
+        {name xadjp d fold_out g adjp s adjust_p} \
+        {name xadjn d fold_in g adjn s adjust_n} adjust]
+    op1::block_above n adjust $rows
+
+    # input pair
+    set rows [op1::pair_rows input \
+        {name xinp d fold_out g inp s tail} \
+        {name xinn d fold_in g inn s tail} tail]
+    op1::block_above n tail $rows
+
+    # PMOS cascodes, sources, references and load
     set rows [op1::pair_rows pcascode \
         {name xpcascode_out d first g vss s source_out} \
         {name xpcascode_in d mirror g vss s source_in} vdd]
@@ -1017,11 +900,17 @@ proc draw_op1 {} {
         {name xsource_in d source_in g bias_p s source_in_r} vdd]
     lappend rows [concat [lindex $sources 0] \
         [list [op1::single bias_diode xbias_diode bias_p bias_p bias_p_r]]]
+    lappend rows \
+        [list [op1::single tail xtail tail ibias vdd] \
+              [op1::single reference xreference ibias ibias vdd] \
+              [op1::single adjust_tail xadjust_tail adjust ibias vdd] \
+              [op1::single fold_leg xfold_leg fold_gate ibias vdd] \
+              [op1::single source_leg xsource_leg source_bias ibias vdd]]
     lappend rows {*}[op1::split_rows load xload out ibias vdd]
-    set top [expr {max($top, [op1::block_above n vdd $rows]) + 1.0}]
+    set top [expr {[op1::block_above n vdd $rows] + 1.0}]
 
     # columns and pins
-    op1::columns $left_x $channel_x $top
+    op1::columns $left_x [expr {$right + 1.5}] $top
     select top cell
     set bounds [lmap value [box values] {op1::grid [expr {$value / 200.0}]}]
     select clear
