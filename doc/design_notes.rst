@@ -443,6 +443,13 @@ parasitics of the first drawing, tt sample 3 started at -3.1 mV of input error.
 In each correct step OP1's output sat at the low rail for about 3 us of the
 4.5 us, and the measured frame ended at -1005 uV. The same core without its
 extracted capacitors started at -0.1 mV and ended at 0.1 uV. After the tap
-bands every tt sample started within 1.75 mV and the row gave 3.7 uV. The
-drawing moved the starting point, and the bench is left as it is, but a start
-3.1 mV from the null was not corrected within its two frames.
+bands every tt sample started within 1.75 mV and the row gave 3.7 uV.
+
+A floorplan with two stacks about a shared column channel brought az_core to
+469.7 x 90.3 um (0.042 mm2) and was clean in DRC and LVS, but it started tt
+sample 1 at -3.5 mV and the row failed at 4932 uV. In both correct steps OP1's
+output stayed at one rail and the hold ended at the other. The schematic fails
+in the same way at tt with vos1 = 3.5 mV (4920 uV), while -3.5 mV and +-6 mV
+are corrected to within 3 uV, so the fault lies in the correct loop's recovery
+from the rail and not in the drawing. The one-stack floorplan is kept until
+that loop corrects such a start.

@@ -9,8 +9,8 @@ namespace eval op1 {
     #--------------------------------------------------------------------------
 
     # MOS w is per finger. Pairs give nf per device, which is split over finger
-    # groups, and rows splits a long device into parallel rows. A resistor of
-    # length l is drawn as segments strips in series, l / segments long.
+    # groups, and rows splits a long device into parallel rows. A resistor is
+    # drawn as that many segments in series, each l / segments long.
     variable size {
         load         {model pfet_01v8        w 4    l 2    nf 28   rows 2}
         tail         {model pfet_01v8        w 4    l 2    nf 8}
@@ -38,9 +38,9 @@ namespace eval op1 {
         cmiller      {w 14   l 14}
     }
 
-    # Group order, A and B the two halves of a pair, D a dummy. The adjust
-    # pair starts with B, which puts the adjn gate track below adjp's, in the
-    # order of the hold's buses.
+    # Group order of each row, A and B the two halves of a pair, D a dummy.
+    # The adjust pair starts with B, which puts the adjn gate track below
+    # adjp's, in the order of the hold's buses.
     variable pattern {
         input    {DABBAD DBAABD}
         adjust   {DBAABD}
@@ -70,7 +70,8 @@ namespace eval op1 {
     # res_high_po contact head length, the same for every width
     variable head         2.16
 
-    # Nets routed in the left columns, and pin sides
+    # Nets routed in the left columns, pin sides, and the order of the
+    # columns on the right
     variable left_nets {adjust adjust_p adjust_n}
     variable left_pins {adjp adjn}
     variable top_pins  {vdd ibias inp inn}
@@ -656,6 +657,7 @@ proc op1::shift_array {array dy} {
 # their top ends, above every array further right, so they are placed from
 # the longest strips to the shortest. Returns the ring's bounds.
 proc op1::res_block {x0 y0 ring_net left right} {
+    variable size
     variable res_ring_gap
     variable ring_width
     variable array_gap
@@ -668,8 +670,9 @@ proc op1::res_block {x0 y0 ring_net left right} {
     set lengths {}
     foreach item $right {
         lassign $item key name chains
-        lappend lengths [list [expr {[dict get $op1::size $key l] / \
-            double([dict get $op1::size $key segments])}] $item]
+        set spec [dict get $size $key]
+        lappend lengths [list [expr {[dict get $spec l] / \
+            double([dict get $spec segments])}] $item]
     }
     set order [list $left]
     foreach item [lsort -real -decreasing -index 0 $lengths] {
