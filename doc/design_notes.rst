@@ -447,9 +447,9 @@ bands every tt sample started within 1.75 mV and the row gave 3.7 uV.
 
 A floorplan with two stacks about a shared column channel brought az_core to
 469.7 x 90.3 um (0.042 mm2) and was clean in DRC and LVS, but it started tt
-sample 1 at -3.5 mV and the row failed at 4932 uV. In both correct steps OP1's
-output stayed at one rail and the hold ended at the other. The schematic fails
-in the same way at tt with vos1 = 3.5 mV (4920 uV), while -3.5 mV and +-6 mV
-are corrected to within 3 uV, so the fault lies in the correct loop's recovery
-from the rail and not in the drawing. The one-stack floorplan is kept until
-that loop corrects such a start.
+sample 1 at -3.5 mV and the row failed at 4932 uV. OP1's output sat at a rail
+through both correct steps, and the frame ended with it there. The schematic
+fails in the same way at tt with vos1 = 3.5 mV (4920 uV), while -3.5 mV and +-6
+mV are corrected to within 3 uV, so the fault lies in the correct loop's
+recovery from the rail and not in the drawing. The one-stack floorplan is kept
+until that loop corrects such a start.
