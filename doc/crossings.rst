@@ -24,14 +24,14 @@ The rows at ss_cold_rclow are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 12.728 us
+     - 12.68 us
      - ss_cold_rclow
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 64.19 deg
-     - ss_cold_rclow closed=1
+     - 64.191 deg
+     - ss_cold_rclow closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -42,19 +42,31 @@ The rows at ss_cold_rclow are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 2120.7 kHz
+     - 3355.3 kHz
      - ss_cold_rclow vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
+     - at least 100
+     - 111.15 dB
+     - ss_cold_rclow vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output
+     - at least 100
+     - 121.07 dB
+     - ss_cold_rclow vin=0.07
      - met on the schematic
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 58.486 deg
+     - 54.788 deg
      - ss_cold_rclow vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 30.116 nV/rtHz
+     - 37.091 nV/rtHz
      - ss_cold_rclow
      - met on the schematic
    * - loop_null2
@@ -72,8 +84,14 @@ The rows at ss_cold_rclow are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 62.298 deg
+     - 65.385 deg
      - ss_cold_rclow
+     - met on the schematic
+   * - loop_null1
+     - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
+     - at least 50
+     - 66.309 deg
+     - ss_cold_rclow vin=0.07
      - met on the schematic
    * - loop_null1
      - Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -84,45 +102,51 @@ The rows at ss_cold_rclow are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -2.6884 uV
+     - -3.4831 uV
      - ss_cold_rclow vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.14988 uV
+     - 0.22524 uV
      - ss_cold_rclow vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 3.064 uV
+     - 3.0622 uV
      - ss_cold_rclow dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -3.6911 uV
+     - -3.5512 uV
      - ss_cold_rclow vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -3.6911 uV
+     - -3.5512 uV
      - ss_cold_rclow vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.57497 uV
+     - -0.42006 uV
      - ss_cold_rclow rail=1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 121.39 uV
-     - ss_cold_rclow tstep=4.71e-05 vin=0.005 vstep=0.065 window=5.01e-05
-     - missed on the schematic
+     - 3.3755 uV
+     - ss_cold_rclow delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
+   * - hold
+     - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
+     - at least -5, at most 5
+     - 0.00043242 uV
+     - ss_cold_rclow delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
@@ -147,13 +171,13 @@ The rows at ff_hot_lowv are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.271 us
+     - 11.282 us
      - ff_hot_lowv
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 63.569 deg
+     - 63.584 deg
      - ff_hot_lowv closed=1
      - met on the schematic
    * - loop_vref
@@ -165,19 +189,31 @@ The rows at ff_hot_lowv are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1228.9 kHz
+     - 2420.7 kHz
      - ff_hot_lowv vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
+     - at least 100
+     - 96.161 dB
+     - ff_hot_lowv vin=0.005
+     - missed on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output
+     - at least 100
+     - 111.12 dB
+     - ff_hot_lowv vin=0.07
      - met on the schematic
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 63.699 deg
+     - 58.865 deg
      - ff_hot_lowv vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 39.524 nV/rtHz
+     - 45.408 nV/rtHz
      - ff_hot_lowv
      - met on the schematic
    * - loop_null2
@@ -195,8 +231,14 @@ The rows at ff_hot_lowv are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 60.534 deg
+     - 65.639 deg
      - ff_hot_lowv
+     - met on the schematic
+   * - loop_null1
+     - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
+     - at least 50
+     - 68.871 deg
+     - ff_hot_lowv vin=0.07
      - met on the schematic
    * - loop_null1
      - Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -207,49 +249,55 @@ The rows at ff_hot_lowv are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 7.8797 uV
+     - 9.4578 uV
      - ff_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.16036 uV
+     - 0.28648 uV
      - ff_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 35.574 uV
+     - 33.267 uV
      - ff_hot_lowv dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -20.149 uV
+     - -18.731 uV
      - ff_hot_lowv vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -20.149 uV
+     - -18.731 uV
      - ff_hot_lowv vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 3.1628 uV
+     - 1.0581 uV
      - ff_hot_lowv rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 84.426 uV
-     - ff_hot_lowv tstep=4.71e-05 vin=0.005 vstep=0.065 window=5.01e-05
-     - missed on the schematic
+     - 6.4797 uV
+     - ff_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
+   * - hold
+     - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
+     - at least -5, at most 5
+     - 0.0024343 uV
+     - ff_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -13992 uV
+     - -13999 uV
      - ff_hot_lowv vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -270,13 +318,13 @@ The rows at ss_hot_lowv are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.843 us
+     - 11.838 us
      - ss_hot_lowv
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 65.13 deg
+     - 65.134 deg
      - ss_hot_lowv closed=1
      - met on the schematic
    * - loop_vref
@@ -288,19 +336,31 @@ The rows at ss_hot_lowv are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 792.48 kHz
+     - 1240.5 kHz
      - ss_hot_lowv vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
+     - at least 100
+     - 100.04 dB
+     - ss_hot_lowv vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output
+     - at least 100
+     - 115.56 dB
+     - ss_hot_lowv vin=0.07
      - met on the schematic
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 69.761 deg
+     - 67.121 deg
      - ss_hot_lowv vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 44.306 nV/rtHz
+     - 52.648 nV/rtHz
      - ss_hot_lowv
      - met on the schematic
    * - loop_null2
@@ -318,8 +378,14 @@ The rows at ss_hot_lowv are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 61.33 deg
+     - 64.795 deg
      - ss_hot_lowv
+     - met on the schematic
+   * - loop_null1
+     - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
+     - at least 50
+     - 67.425 deg
+     - ss_hot_lowv vin=0.07
      - met on the schematic
    * - loop_null1
      - Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -330,49 +396,55 @@ The rows at ss_hot_lowv are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 5.6138 uV
+     - -5.9983 uV
      - ss_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - -0.59467 uV
+     - 0.259 uV
      - ss_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 36.468 uV
+     - 11.3 uV
      - ss_hot_lowv dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - 43.758 uV
-     - ss_hot_lowv vin=0.005 vos1=-0.009
+     - -9.3774 uV
+     - ss_hot_lowv vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - 43.758 uV
-     - ss_hot_lowv vdd=1.7 vin=0.005 vos1=-0.009
+     - -9.3774 uV
+     - ss_hot_lowv vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 1.4147 uV
-     - ss_hot_lowv rail=1 vin=0.005
+     - 0.54621 uV
+     - ss_hot_lowv rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 62.293 uV
-     - ss_hot_lowv tstep=4.71e-05 vin=0.005 vstep=0.065 window=5.01e-05
-     - missed on the schematic
+     - 7.7418 uV
+     - ss_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
+   * - hold
+     - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
+     - at least -5, at most 5
+     - 0.00079247 uV
+     - ss_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -14007 uV
+     - -14011 uV
      - ss_hot_lowv vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -393,14 +465,14 @@ The rows at ff_cold_rchigh are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 13.218 us
+     - 13.179 us
      - ff_cold_rchigh
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 63.372 deg
-     - ff_cold_rchigh closed=1
+     - 63.373 deg
+     - ff_cold_rchigh closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -411,19 +483,31 @@ The rows at ff_cold_rchigh are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1081.7 kHz
+     - 1565.6 kHz
      - ff_cold_rchigh vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
+     - at least 100
+     - 108.25 dB
+     - ff_cold_rchigh vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output
+     - at least 100
+     - 116.7 dB
+     - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 66.055 deg
+     - 62.566 deg
      - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 34.768 nV/rtHz
+     - 42.412 nV/rtHz
      - ff_cold_rchigh
      - met on the schematic
    * - loop_null2
@@ -441,8 +525,14 @@ The rows at ff_cold_rchigh are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 65.453 deg
+     - 67.169 deg
      - ff_cold_rchigh
+     - met on the schematic
+   * - loop_null1
+     - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
+     - at least 50
+     - 67.842 deg
+     - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - loop_null1
      - Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -453,49 +543,55 @@ The rows at ff_cold_rchigh are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 8.6594 uV
+     - 8.8324 uV
      - ff_cold_rchigh vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 1.4862 uV
+     - 0.50664 uV
      - ff_cold_rchigh vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 4.9524 uV
+     - 5.0949 uV
      - ff_cold_rchigh dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - 5.2884 uV
+     - 4.377 uV
      - ff_cold_rchigh vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - 10.909 uV
+     - 4.9412 uV
      - ff_cold_rchigh vdd=1.7 vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.74762 uV
-     - ff_cold_rchigh rail=1 vin=0.005
+     - -1.0389 uV
+     - ff_cold_rchigh rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 148.56 uV
-     - ff_cold_rchigh tstep=4.71e-05 vin=0.005 vstep=0.065 window=5.01e-05
-     - missed on the schematic
+     - 8.6763 uV
+     - ff_cold_rchigh delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
+   * - hold
+     - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
+     - at least -5, at most 5
+     - 0.00040466 uV
+     - ff_cold_rchigh delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -23544 uV
+     - -23632 uV
      - ff_cold_rchigh vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -516,14 +612,14 @@ The rows at sf are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 12.037 us
+     - 11.899 us
      - sf
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 65.315 deg
-     - sf closed=1
+     - 65.316 deg
+     - sf closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -534,19 +630,31 @@ The rows at sf are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1274.4 kHz
+     - 2035.2 kHz
      - sf vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
+     - at least 100
+     - 106.64 dB
+     - sf vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output
+     - at least 100
+     - 119.24 dB
+     - sf vin=0.07
      - met on the schematic
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 65.351 deg
+     - 62.245 deg
      - sf vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 37.185 nV/rtHz
+     - 44.807 nV/rtHz
      - sf
      - met on the schematic
    * - loop_null2
@@ -564,8 +672,14 @@ The rows at sf are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 63.197 deg
+     - 66.212 deg
      - sf
+     - met on the schematic
+   * - loop_null1
+     - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
+     - at least 50
+     - 67.616 deg
+     - sf vin=0.07
      - met on the schematic
    * - loop_null1
      - Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -576,45 +690,51 @@ The rows at sf are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -3.1133 uV
-     - sf vin=0.07, 3sigma of 10 samples
+     - -4.1565 uV
+     - sf vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.20866 uV
+     - 0.28067 uV
      - sf vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 3.0616 uV
+     - 3.3289 uV
      - sf dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -3.856 uV
+     - -3.9361 uV
      - sf vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -4.1198 uV
+     - -4.2204 uV
      - sf vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.70922 uV
-     - sf rail=1 vin=0.005
+     - -1.0908 uV
+     - sf rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 127.19 uV
-     - sf tstep=4.71e-05 vin=0.005 vstep=0.065 window=5.01e-05
-     - missed on the schematic
+     - 6.0772 uV
+     - sf delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
+   * - hold
+     - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
+     - at least -5, at most 5
+     - 0.00048859 uV
+     - sf delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
@@ -639,14 +759,14 @@ The rows at fs are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.75 us
+     - 11.686 us
      - fs
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 64.615 deg
-     - fs closed=1
+     - 64.619 deg
+     - fs closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -657,19 +777,31 @@ The rows at fs are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1282.6 kHz
+     - 2039.4 kHz
      - fs vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
+     - at least 100
+     - 108.03 dB
+     - fs vin=0.005
+     - met on the schematic
+   * - gain
+     - OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output
+     - at least 100
+     - 120.82 dB
+     - fs vin=0.07
      - met on the schematic
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 65.549 deg
+     - 62.759 deg
      - fs vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 36.429 nV/rtHz
+     - 44.328 nV/rtHz
      - fs
      - met on the schematic
    * - loop_null2
@@ -687,8 +819,14 @@ The rows at fs are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 63.88 deg
+     - 66.414 deg
      - fs
+     - met on the schematic
+   * - loop_null1
+     - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
+     - at least 50
+     - 67.781 deg
+     - fs vin=0.07
      - met on the schematic
    * - loop_null1
      - Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -699,45 +837,51 @@ The rows at fs are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 3.733 uV
-     - fs vin=0.07, 3sigma of 10 samples
+     - -4.8506 uV
+     - fs vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.16045 uV
+     - 0.25419 uV
      - fs vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 7.6316 uV
+     - 8.045 uV
      - fs dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -8.2885 uV
+     - -3444.4 uV
      - fs vin=0.005 vos1=0.009
-     - met on the schematic
+     - missed on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -21.492 uV
+     - -6306.6 uV
      - fs vdd=1.7 vin=0.005 vos1=0.009
-     - met on the schematic
+     - missed on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.42467 uV
-     - fs rail=1 vin=0.005
+     - 0.42495 uV
+     - fs rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 169.49 uV
-     - fs tstep=4.71e-05 vin=0.005 vstep=0.065 window=5.01e-05
-     - missed on the schematic
+     - 5.5371 uV
+     - fs delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
+   * - hold
+     - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
+     - at least -5, at most 5
+     - 0.00051552 uV
+     - fs delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
+     - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50

@@ -723,3 +723,36 @@ nominal residual, 1.88 uV against the transistors' 2.98 uV, the slow tail of
 the correct step that section 9.6 describes. At tt and ss_cold the edge case is
 met within 0.71 uV. The row stays in ``signoff/pending``. Once OP1 has 100 dB
 the gain term falls by about ten, and the case is to be judged again.
+
+13 Drawn folded cascode
+=======================
+
+13.1 Latch-up distance in tall blocks
+-------------------------------------
+
+The first drawing of the folded-cascode OP1 put four rows of NMOS devices
+(sinks, cascodes, driver and references) in one p-tap ring and five rows of
+PMOS devices in one n-tap ring. Magic's DRC reported 11 LU.2 and 7 LU.3 errors
+(diffusion more than 15 um from a tap) in the middle rows, which the KLayout
+deck does not check. Every block of more than two rows now has a tap band
+across the ring between its rows.
+
+13.2 Correction from a large starting error
+-------------------------------------------
+
+The hold bench starts OP1's hold from the DC operating point, in which the hold
+nodes float, so their level depends on the path of gmin stepping. With the
+parasitics of the first drawing, tt sample 3 started at -3.1 mV of input error.
+In each correct step OP1's output sat at the low rail for about 3 us of the
+4.5 us, and the measured frame ended at -1005 uV. The same core without its
+extracted capacitors started at -0.1 mV and ended at 0.1 uV. After the tap
+bands every tt sample started within 1.75 mV and the row gave 3.7 uV.
+
+A floorplan with two stacks about a shared column channel brought az_core to
+469.7 x 90.3 um (0.042 mm2) and was clean in DRC and LVS, but it started tt
+sample 1 at -3.5 mV and the row failed at 4932 uV. OP1's output sat at a rail
+through both correct steps, and the frame ended with it there. The schematic
+fails in the same way at tt with vos1 = 3.5 mV (4920 uV), while -3.5 mV and +-6
+mV are corrected to within 3 uV, so the fault lies in the correct loop's
+recovery from the rail and not in the drawing. The one-stack floorplan is kept
+until that loop corrects such a start.
