@@ -662,6 +662,16 @@ and ff_hot in the scratch decks, and the signal loop keeps 62.5 deg at tt and
 59.2 deg at ff_hot at 70 mV (``signoff sim signoff/stayzero.toml loop_signal
 --schematic``).
 
+11.4 Signal loop margin at the crossings
+----------------------------------------
+
+The first crossing run of the folded cascode gave 54.8 deg in the signal loop
+at 70 mV at ss, -40 C, 1.7 V with poly and MIM low, below the 55 deg asked at
+the crossings on the schematic. The Miller capacitor went from 14 x 14 to
+15 x 15 um (0.40 to 0.46 pF), which gives 59.6 deg there and 63.4 deg at
+ff_hot (``signoff sim crossings/crossings.toml loop_signal --corner
+ss_cold_rclow --schematic``), and keeps the correct loop at 63.6 deg or more.
+
 12 Edge between corrections and physical model cases
 ====================================================
 
@@ -756,3 +766,32 @@ fails in the same way at tt with vos1 = 3.5 mV (4920 uV), while -3.5 mV and +-6
 mV are corrected to within 3 uV, so the fault lies in the correct loop's
 recovery from the rail and not in the drawing. The one-stack floorplan is kept
 until that loop corrects such a start.
+
+13.3 Correct loop caught at the low rail
+----------------------------------------
+
+The failure of section 13.2 was traced in the hold bench at tt with vos1 =
+3.5 mV and at the crossing fs with vos1 = 9 mV, both on the schematic, by
+saving OP2's output, the hold nodes and OP1's output. OP2 runs open loop in the
+sense step, so any input error of OP1 beyond about 50 uV drives ``out2`` to a
+rail. When that error is negative, corr1 closes onto ``out2`` near 0 V, the
+hold is pulled to about 20 mV within 0.3 us, and the adjust pair, fully
+steered, throws OP1's output to ground. OP1's input error is then the shunt
+voltage alone (5 mV), from which OP2 moves ``out2`` up at only about 0.13 V/us
+through its own compensation and the 5 pF hold. The hold reaches its null at
+0.3 to 0.45 V just before corr1 opens, OP1 overshoots, and the next sense step
+rails OP2 low again, so the loop can repeat the cycle in every frame. An error
+of the other sign drives OP1's output up, where the input error is tens of
+millivolts and the loop recovers within a microsecond.
+
+The drawn OP1 of the previous design does the same with vos1 = 3.5 mV at tt
+(-1005 uV at the end of the bench, same deck with that OP1's netlist), and at
+fs with 9 mV it escaped only because its first correct step ended with an error
+of the recovering sign. The hold rows at tt, ss_cold and ff_hot and the
+mismatch samples are met, but a start of a few millivolts with the wrong sign
+at 5 mV is not corrected within the two frames of the bench, and the crossing
+fs misses ``hold_diff_9mv`` (-3444 uV, and -6307 uV at 1.7 V). The cure lies in
+the nulling sequence or in OP2 (for example an output held within the hold
+window of 0.15 to 0.65 V during the sense step, or a correct step that starts
+with OP2 in its linear range), not in OP1's gain, and it is listed in
+``signoff/pending``.

@@ -65,7 +65,7 @@ xradjn        adjust       adjust_n  vss            sky130_fd_pr__res_high_po   
 * second stage and compensation
 xdriver       out          first     vss           vss  sky130_fd_pr__nfet_01v8    w=20  l=0.25 nf=4 ad=2.9   as=4.35  pd=21.16  ps=31.74  $ 28 uA near weak inversion, L 0.25 lifts first 90 mV over L 1, for the cascodes at ff, 125 C
 xrzero        first        miller    vss            sky130_fd_pr__res_high_po      w=0.69 l=8                                              $ 4.3 kohm, above 1/gm of xdriver, zero in the left half plane
-xcmiller      miller       out       sky130_fd_pr__cap_mim_m3_1                    w=14   l=14                                             $ 0.40 pF, GBW 22 MHz at tt
+xcmiller      miller       out       sky130_fd_pr__cap_mim_m3_1                    w=15   l=15                                             $ 0.46 pF, GBW 19 MHz at tt
 
 * Wire loads come from the extraction of the drawn core (layout/op1.tcl):
 * LVS refuses ideal elements, so the schematic carries none.

@@ -35,7 +35,7 @@ namespace eval op1 {
         rfold        {model res_high_po_0p35 w 0.35 l 42   segments 6}
         rsink        {model res_high_po_0p35 w 0.35 l 12   segments 4}
         rzero        {model res_high_po_0p69 w 0.69 l 8    segments 1}
-        cmiller      {w 14   l 14}
+        cmiller      {w 15   l 15}
     }
 
     # Group order of each row, A and B the two halves of a pair, D a dummy.
