@@ -24,7 +24,7 @@ The rows at ss_cold_rclow are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 12.68 us
+     - 12.694 us
      - ss_cold_rclow
      - met on the schematic
    * - loop_vref
@@ -42,7 +42,7 @@ The rows at ss_cold_rclow are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 3355.3 kHz
+     - 2804.1 kHz
      - ss_cold_rclow vin=0.005
      - met on the schematic
    * - gain
@@ -60,7 +60,7 @@ The rows at ss_cold_rclow are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 54.788 deg
+     - 59.568 deg
      - ss_cold_rclow vin=0.07
      - met on the schematic
    * - noise
@@ -84,13 +84,13 @@ The rows at ss_cold_rclow are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 65.385 deg
+     - 63.294 deg
      - ss_cold_rclow
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 66.309 deg
+     - 64.244 deg
      - ss_cold_rclow vin=0.07
      - met on the schematic
    * - loop_null1
@@ -102,49 +102,49 @@ The rows at ss_cold_rclow are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -3.4831 uV
+     - -3.5003 uV
      - ss_cold_rclow vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.22524 uV
+     - 0.24094 uV
      - ss_cold_rclow vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 3.0622 uV
+     - 3.0725 uV
      - ss_cold_rclow dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -3.5512 uV
+     - -4.2168 uV
      - ss_cold_rclow vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -3.5512 uV
+     - -4.2168 uV
      - ss_cold_rclow vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.42006 uV
+     - -0.4173 uV
      - ss_cold_rclow rail=1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 3.3755 uV
+     - 3.6407 uV
      - ss_cold_rclow delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00043242 uV
+     - 0.00043252 uV
      - ss_cold_rclow delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
@@ -177,7 +177,7 @@ The rows at ff_hot_lowv are given below.
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 63.584 deg
+     - 63.582 deg
      - ff_hot_lowv closed=1
      - met on the schematic
    * - loop_vref
@@ -189,7 +189,7 @@ The rows at ff_hot_lowv are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 2420.7 kHz
+     - 1959.6 kHz
      - ff_hot_lowv vin=0.005
      - met on the schematic
    * - gain
@@ -207,7 +207,7 @@ The rows at ff_hot_lowv are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 58.865 deg
+     - 63.472 deg
      - ff_hot_lowv vin=0.07
      - met on the schematic
    * - noise
@@ -231,13 +231,13 @@ The rows at ff_hot_lowv are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 65.639 deg
+     - 63.56 deg
      - ff_hot_lowv
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 68.871 deg
+     - 67.009 deg
      - ff_hot_lowv vin=0.07
      - met on the schematic
    * - loop_null1
@@ -249,49 +249,49 @@ The rows at ff_hot_lowv are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 9.4578 uV
+     - 9.4238 uV
      - ff_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.28648 uV
+     - 0.29779 uV
      - ff_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 33.267 uV
+     - 33.288 uV
      - ff_hot_lowv dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -18.731 uV
+     - -18.728 uV
      - ff_hot_lowv vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -18.731 uV
+     - -18.728 uV
      - ff_hot_lowv vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 1.0581 uV
+     - 1.0681 uV
      - ff_hot_lowv rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 6.4797 uV
+     - 6.8188 uV
      - ff_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.0024343 uV
+     - 0.0024345 uV
      - ff_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
@@ -324,7 +324,7 @@ The rows at ss_hot_lowv are given below.
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 65.134 deg
+     - 65.133 deg
      - ss_hot_lowv closed=1
      - met on the schematic
    * - loop_vref
@@ -336,7 +336,7 @@ The rows at ss_hot_lowv are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1240.5 kHz
+     - 1017.4 kHz
      - ss_hot_lowv vin=0.005
      - met on the schematic
    * - gain
@@ -354,7 +354,7 @@ The rows at ss_hot_lowv are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 67.121 deg
+     - 70.187 deg
      - ss_hot_lowv vin=0.07
      - met on the schematic
    * - noise
@@ -378,13 +378,13 @@ The rows at ss_hot_lowv are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 64.795 deg
+     - 62.628 deg
      - ss_hot_lowv
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 67.425 deg
+     - 65.415 deg
      - ss_hot_lowv vin=0.07
      - met on the schematic
    * - loop_null1
@@ -396,49 +396,49 @@ The rows at ss_hot_lowv are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -5.9983 uV
+     - 5.8345 uV
      - ss_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.259 uV
+     - 0.28015 uV
      - ss_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 11.3 uV
+     - 13.012 uV
      - ss_hot_lowv dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -9.3774 uV
-     - ss_hot_lowv vin=0.005 vos1=0.009
+     - 12.867 uV
+     - ss_hot_lowv vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -9.3774 uV
-     - ss_hot_lowv vdd=1.7 vin=0.005 vos1=0.009
+     - 12.867 uV
+     - ss_hot_lowv vdd=1.7 vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 0.54621 uV
+     - 0.63034 uV
      - ss_hot_lowv rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 7.7418 uV
+     - 7.9024 uV
      - ss_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00079247 uV
+     - 0.00079246 uV
      - ss_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
@@ -465,14 +465,14 @@ The rows at ff_cold_rchigh are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 13.179 us
+     - 13.175 us
      - ff_cold_rchigh
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
      - 63.373 deg
-     - ff_cold_rchigh closed=2
+     - ff_cold_rchigh closed=1
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -483,7 +483,7 @@ The rows at ff_cold_rchigh are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1565.6 kHz
+     - 1259.1 kHz
      - ff_cold_rchigh vin=0.005
      - met on the schematic
    * - gain
@@ -501,7 +501,7 @@ The rows at ff_cold_rchigh are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 62.566 deg
+     - 66.059 deg
      - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - noise
@@ -525,13 +525,13 @@ The rows at ff_cold_rchigh are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 67.169 deg
+     - 65.037 deg
      - ff_cold_rchigh
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 67.842 deg
+     - 65.722 deg
      - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - loop_null1
@@ -543,49 +543,49 @@ The rows at ff_cold_rchigh are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 8.8324 uV
+     - 15.203 uV
      - ff_cold_rchigh vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.50664 uV
+     - 2.1981 uV
      - ff_cold_rchigh vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 5.0949 uV
+     - 4.4181 uV
      - ff_cold_rchigh dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - 4.377 uV
-     - ff_cold_rchigh vin=0.005 vos1=-0.009
+     - -6.7386 uV
+     - ff_cold_rchigh vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - 4.9412 uV
+     - 8.0068 uV
      - ff_cold_rchigh vdd=1.7 vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -1.0389 uV
+     - -0.92281 uV
      - ff_cold_rchigh rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 8.6763 uV
+     - 8.7207 uV
      - ff_cold_rchigh delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00040466 uV
+     - 0.0004049 uV
      - ff_cold_rchigh delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
@@ -612,7 +612,7 @@ The rows at sf are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.899 us
+     - 11.9 us
      - sf
      - met on the schematic
    * - loop_vref
@@ -630,7 +630,7 @@ The rows at sf are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 2035.2 kHz
+     - 1637.8 kHz
      - sf vin=0.005
      - met on the schematic
    * - gain
@@ -648,7 +648,7 @@ The rows at sf are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 62.245 deg
+     - 65.88 deg
      - sf vin=0.07
      - met on the schematic
    * - noise
@@ -672,13 +672,13 @@ The rows at sf are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 66.212 deg
+     - 64.086 deg
      - sf
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 67.616 deg
+     - 65.56 deg
      - sf vin=0.07
      - met on the schematic
    * - loop_null1
@@ -690,55 +690,55 @@ The rows at sf are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -4.1565 uV
-     - sf vin=0.005, 3sigma of 10 samples
+     - -4.1387 uV
+     - sf vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.28067 uV
+     - 0.30652 uV
      - sf vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 3.3289 uV
+     - 3.3199 uV
      - sf dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -3.9361 uV
+     - -3.8144 uV
      - sf vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -4.2204 uV
+     - -4.0986 uV
      - sf vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -1.0908 uV
+     - -1.054 uV
      - sf rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 6.0772 uV
+     - 6.3161 uV
      - sf delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00048859 uV
+     - 0.00048869 uV
      - sf delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -18866 uV
+     - -18865 uV
      - sf vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -759,14 +759,14 @@ The rows at fs are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.686 us
+     - 11.687 us
      - fs
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 64.619 deg
-     - fs closed=2
+     - 64.618 deg
+     - fs closed=1
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -777,7 +777,7 @@ The rows at fs are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 2039.4 kHz
+     - 1641.5 kHz
      - fs vin=0.005
      - met on the schematic
    * - gain
@@ -795,7 +795,7 @@ The rows at fs are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 62.759 deg
+     - 66.349 deg
      - fs vin=0.07
      - met on the schematic
    * - noise
@@ -819,13 +819,13 @@ The rows at fs are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 66.414 deg
+     - 64.328 deg
      - fs
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 67.781 deg
+     - 65.774 deg
      - fs vin=0.07
      - met on the schematic
    * - loop_null1
@@ -837,49 +837,49 @@ The rows at fs are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -4.8506 uV
+     - -4.797 uV
      - fs vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.25419 uV
+     - 0.27412 uV
      - fs vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 8.045 uV
+     - 7.9318 uV
      - fs dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -3444.4 uV
+     - -4699.5 uV
      - fs vin=0.005 vos1=0.009
      - missed on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -6306.6 uV
+     - -7246.3 uV
      - fs vdd=1.7 vin=0.005 vos1=0.009
      - missed on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 0.42495 uV
-     - fs rail=-1 vin=0.005
+     - -0.41682 uV
+     - fs rail=1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 5.5371 uV
+     - 5.7664 uV
      - fs delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00051552 uV
+     - 0.00051568 uV
      - fs delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold

@@ -790,7 +790,7 @@ fs with 9 mV it escaped only because its first correct step ended with an error
 of the recovering sign. The hold rows at tt, ss_cold and ff_hot and the
 mismatch samples are met, but a start of a few millivolts with the wrong sign
 at 5 mV is not corrected within the two frames of the bench, and the crossing
-fs misses ``hold_diff_9mv`` (-3444 uV, and -6307 uV at 1.7 V). The cure lies in
+fs misses ``hold_diff_9mv`` (-4700 uV, and -7246 uV at 1.7 V, ``make crossings``). The cure lies in
 the nulling sequence or in OP2 (for example an output held within the hold
 window of 0.15 to 0.65 V during the sense step, or a correct step that starts
 with OP2 in its linear range), not in OP1's gain, and it is listed in
