@@ -795,3 +795,8 @@ the nulling sequence or in OP2 (for example an output held within the hold
 window of 0.15 to 0.65 V during the sense step, or a correct step that starts
 with OP2 in its linear range), not in OP1's gain, and it is listed in
 ``signoff/pending``.
+
+The same mechanism sets the thinnest margin of the sign-off run on the
+extracted core: ``hold_load_step_recovery`` gives -43.0 uV at ss_cold against
++-50 uV (``signoff run signoff/stayzero.toml``), where the frame after the
+stored load step starts with an error of -18.9 mV.

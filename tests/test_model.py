@@ -250,7 +250,7 @@ def test_agreement_over_fewer_than_three_cases_fails():
 
 
 # The edge case and the physical cases from the model bench's record at each
-# corner (signoff sim signoff/stayzero.toml model --corner C): terms, droop and
+# corner of a sign-off run, written by model/edge_fixture.py: terms, droop and
 # the selector's kick of the edge case, and model and transistor residuals.
 EDGE_RUNS = json.loads((CASES / "edge_cases.json").read_text())
 
