@@ -11,39 +11,27 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
-# ss corner with high poly and MIM, as the sign-off corner ss_cold
-SS_COLD = [
-    "continuous/parameters_fet_ss.spice",
-    "continuous/parameters_res_high.spice",
-    "continuous/parameters_cap_high.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/ss.spice",
-    "rescap/res_high__cap_high.spice",
-    "rescap/res_high__cap_high__lin.spice",
-]
 
-# ff corner with low poly and MIM at 125 C, as the sign-off corner ff_hot
-FF_HOT = [
-    "continuous/parameters_fet_ff.spice",
-    "continuous/parameters_res_low.spice",
-    "continuous/parameters_cap_low.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/ff.spice",
-    "rescap/res_low__cap_low.spice",
-    "rescap/res_low__cap_low__lin.spice",
-]
+def corner_files(process, level):
+    """Model files of one process corner, poly and MIM at level."""
+    return [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{level}.spice",
+        f"continuous/parameters_cap_{level}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"rescap/res_{level}__cap_{level}.spice",
+        f"rescap/res_{level}__cap_{level}__lin.spice",
+    ]
 
-CORNERS = {"ss_cold": (SS_COLD, -40), "ff_hot": (FF_HOT, 125)}
+
+# the sign-off corners ss_cold and ff_hot, both at 1.7 V
+CORNERS = {"ss_cold": (corner_files("ss", "high"), -40), "ff_hot": (corner_files("ff", "low"), 125)}
 
 CELLS = ["bias", "op1", "hold", "az_core", "fbnet", "op2"]
 
