@@ -320,29 +320,32 @@ that covers each.
      - Physical cases only, at least three a corner, among them the edge
        between correct steps and OP1 and OP2 offsets 9 mV apart at 1.7 V.
        OP1's finite-gain term has its own row.
-     - ``model_agreement`` and ``model_edge`` at every corner (bench
-       ``model``), and ``tests/test_model.py``, which shows that a model
-       without its finite-gain terms fails ``model_edge`` and that a model
-       predicting zero fails ``model_agreement``.
+     - ``model_agreement`` (1.1, 8.8 and 3.7 uV at tt, ss_cold and ff_hot)
+       and ``model_edge`` (0.21, 0.88 and 0.08 uV) at every corner (bench
+       ``model``, ``signoff run signoff/stayzero.toml``, extracted core), and
+       ``tests/test_model.py``, which shows that a model without its
+       finite-gain terms fails ``model_edge`` and that a model predicting zero
+       fails ``model_agreement``.
    * - 14
      - ``edge_after_correct`` was judged at ff_hot alone, and its figure was
        mostly OP1's gain error.
      - serious
      - OP1 with a folded-cascode first stage, the row at every corner, and a
        coupling figure of its own.
-     - ``edge_after_correct`` (5.6 uV at tt on the schematic, ``signoff sim
-       signoff/stayzero.toml hold --corner tt --schematic``) and
-       ``edge_coupling``, both at every corner.
+     - ``edge_after_correct`` (6.2, 6.0 and 8.1 uV at tt, ss_cold and
+       ff_hot) and ``edge_coupling`` (-0.21 uV at worst), both at every
+       corner on the extracted core (``signoff run signoff/stayzero.toml``).
    * - 15
      - At 0.1 V out and ff_hot OP1's gain was about 55 dB.
      - serious against the stated gain
-     - Folded-cascode first stage of 83 dB at ff_hot, and the driver at
-       W/L 80.
+     - Folded-cascode first stage of 85 dB at ff_hot, and a short driver
+       at W/L 80.
      - ``op1_gain_low`` and ``op1_gain_high`` at every corner (bench
-       ``gain``) and at the crossings (``make crossings``). At ff_hot and
-       0.1 V out the gain is 94.7 dB on the schematic, short of 100 dB, and
-       stays in ``signoff/pending`` with the attempts of
-       ``doc/design_notes.rst``, section 11.1.
+       ``gain``) and at the crossings (``make crossings``). The gain is
+       106.9 and 109.7 dB at 0.1 V out at tt and ss_cold and 110.6 dB or
+       more at 1.4 V out on the extracted core. At ff_hot and 0.1 V out it
+       is 94.7 dB, short of 100 dB, and stays in ``signoff/pending`` with the
+       attempts of the design notes, section 11.1.
    * - 17
      - A cascode over the NMOS mirror alone leaves the input pair's own
        conductance at the output node and gains about 6 dB, and a telescopic
