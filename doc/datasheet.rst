@@ -239,37 +239,49 @@ limit are printed only.
    * - Input offset after auto-zero, worst over the hold interval
      - 3 sigma of 10 samples, 5 and 70 mV, every corner
      - +-50 uV
-     - 11.7 uV at ss_cold, 5 mV
+     - 13.9 uV at ss_cold, 70 mV
      - extracted core
      - A, hold
    * - Offset drift over one hold interval
      - ff_hot, 3 sigma of 10 samples, 5 and 70 mV
      - +-20 uV
-     - 0.22 uV at ff_hot, 5 mV
+     - 0.25 uV at ff_hot, 5 mV
      - extracted core
      - A, hold
    * - Offset of the drawn core after one correct-and-hold frame
      - 3 sigma of 10 samples, 5 mV, every corner
      - +-50 uV
-     - 12.0 uV at ss_cold, 5 mV
+     - -9.44 uV at ss_cold, 5 mV
      - extracted core
      - B, hold
    * - Closed-loop -3 dB bandwidth
      - gain 20 into 10 pF, 5 and 70 mV
      - at least 200 kHz
-     - 1088 kHz at ss_cold, 5 mV
+     - 1314 kHz at ss_cold, 5 mV
      - extracted core
      - A, ac
    * - Closed-loop gain at 10 Hz
      - 5 and 70 mV, every corner
      - none
-     - 19.30 at ff_hot, 5 mV (19.99 at most)
+     - 19.993 at ff_hot, 5 mV (19.9996 at most)
      - extracted core
      - A, ac
+   * - OP1's DC gain in service at 0.1 V out
+     - divider and 10 pF on the output, every corner
+     - at least 100 dB
+     - 94.7 dB at ff_hot, not met (106.9 dB at tt, 109.7 dB at ss_cold)
+     - extracted core
+     - A, gain
+   * - OP1's DC gain in service at 1.4 V out
+     - divider and 10 pF on the output, every corner
+     - at least 100 dB
+     - 110.6 dB at ff_hot (119.6 dB at tt, 118.0 dB at ss_cold)
+     - extracted core
+     - A, gain
    * - Phase margin of the signal loop
      - 5 and 70 mV
      - at least 50 deg
-     - 61.7 deg at ff_hot, 70 mV
+     - 59.9 deg at ff_hot, 70 mV
      - extracted core
      - A, loop_signal
    * - Phase margin of the null OP2 loop
@@ -279,9 +291,15 @@ limit are printed only.
      - extracted core
      - A, loop_null2
    * - Phase margin of the correct OP1 loop
-     - correct OP1 step
+     - correct OP1 step, 5 mV
      - at least 50 deg
-     - 60.2 deg at ff_hot
+     - 62.9 deg at ff_hot
+     - extracted core
+     - A, loop_null1
+   * - Phase margin of the correct OP1 loop at 70 mV
+     - correct OP1 step, 1.4 V out
+     - at least 50 deg
+     - 64.0 deg at ss_cold
      - extracted core
      - A, loop_null1
    * - Phase margin of the vref buffer
@@ -299,43 +317,43 @@ limit are printed only.
    * - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - every corner
      - at most 60 nV/rtHz
-     - 39.0 nV/rtHz at ff_hot
+     - 43.2 nV/rtHz at ff_hot
      - extracted core
      - A, noise
    * - Supply current, mean over one frame
      - tt, 1.8 V, 27 C, 5 and 70 mV, 2 samples
      - at most 150 uA
-     - 67.9 uA at tt, 5 mV
+     - 75.5 uA at tt, 5 mV
      - extracted core
      - A, system
    * - Supply current, mean over one frame, at the other corners
      - 5 and 70 mV, 2 samples
      - none
-     - 38.7 to 45.3 uA at ss_cold, 101.3 to 109.9 uA at ff_hot
+     - 43.9 to 50.4 uA at ss_cold, 113.8 to 122.2 uA at ff_hot
      - extracted core
      - A, system
    * - Whole circuit, offset after the third cycle, tt
      - 5 and 70 mV, 2 samples
      - +-50 uV
-     - 0.96 uV at tt, 70 mV
+     - 1.97 uV at tt, 70 mV
      - extracted core
      - A, system
    * - Whole circuit, offset after the third cycle, every corner
      - 5 and 70 mV, 2 samples
      - +-50 uV
-     - 4.53 uV at ff_hot, 5 mV
+     - 4.44 uV at ff_hot, 5 mV
      - extracted core
      - A, system
    * - Offset at tt, stretch goal
      - 5 and 70 mV, 2 samples
      - +-15 uV
-     - 0.96 uV at tt, 70 mV
+     - 1.97 uV at tt, 70 mV
      - extracted core
      - A, system
    * - Whole circuit, offset before nulling
      - 5 and 70 mV, 2 samples, every corner
      - none
-     - -216 to 2053 uV
+     - -296 to 2472 uV
      - extracted core
      - A, system
    * - ``ready`` rises after the release of ``rst_n`` at 2 us
@@ -348,48 +366,54 @@ limit are printed only.
      - every corner
      - at most 20 us
      - 14.2 us at ss_cold
-     - schematic (bias loaded by OP1 and OP2)
+     - extracted core (bias loaded by the core and OP2)
      - A, startup
    * - Bias current of each sink
      - every corner
      - none
      - 1.34 uA at ss_cold, 2.00 uA at tt, 3.18 uA at ff_hot
-     - schematic
+     - extracted core
      - A, startup
    * - vref
      - every corner
      - none
      - 0.375 V at ss_cold, 0.397 V at tt, 0.419 V at ff_hot
-     - schematic
+     - extracted core
      - A, startup
    * - Offset with a 9 mV threshold shift on one OP2 input device
      - ss_cold, 5 mV
      - +-50 uV
-     - 4.3 uV
+     - 2.2 uV
      - extracted core
      - A, hold
    * - Offset with OP1 and OP2 offsets 9 mV apart, either sign
      - ss_cold, 5 mV
      - +-50 uV
-     - 11.0 uV
+     - -13.1 uV
      - extracted core
      - A, hold
    * - The same at ff, 125 C, 1.7 V
      - ff_hot at 1.7 V, 5 mV
      - +-50 uV
-     - -24.0 uV
+     - -23.6 uV
      - extracted core
      - A, hold
    * - Offset with OP2's output pulled to either rail over the hold interval
      - ff_hot, 5 mV
      - +-50 uV
-     - 3.1 uV
+     - 0.85 uV
      - extracted core
      - A, hold
    * - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens
-     - ff_hot
+     - every corner
      - +-50 uV
-     - 35.6 uV
+     - 8.12 uV at ff_hot (6.17 uV at tt, 5.99 uV at ss_cold)
+     - extracted core
+     - A, hold
+   * - Change of OP1's hold across that edge, referred to the input
+     - every corner
+     - +-5 uV
+     - -0.21 uV at tt
      - extracted core
      - A, hold
    * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
@@ -398,11 +422,17 @@ limit are printed only.
      - -18862 uV, not met
      - extracted core
      - A, hold
+   * - Offset over the next frame's hold interval after that step, blank low
+     - every corner
+     - +-50 uV
+     - -43.0 uV at ss_cold (-0.44 uV at tt, 0.56 uV at ff_hot)
+     - extracted core
+     - A, load_edge
    * - Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before
        busy rises, blank high until 3 us after it
      - every corner
      - +-50 uV
-     - 139.3 uV at ss_cold, not met (128.6 uV at tt, 31.8 uV at ff_hot)
+     - 4.39 uV at ff_hot (1.58 uV at tt, 1.86 uV at ss_cold)
      - extracted core
      - A, load_edge
    * - Correct steps skipped by blank over that ramped edge
@@ -414,20 +444,25 @@ limit are printed only.
    * - The same edge as a 1 ns step
      - every corner
      - +-50 uV
-     - 139.3 uV at ss_cold, not met (128.6 uV at tt, 31.9 uV at ff_hot)
+     - 4.39 uV at ff_hot
      - extracted core
      - A, load_edge
-   * - Offset over the next frame's hold interval after a step 0.5 us
-       before corr1 opens, blank low
+   * - Offset after a 70 to 5 mV edge ramped over 10 us, blank as above
      - every corner
      - +-50 uV
-     - 2.82 uV at ff_hot
+     - -3.56 uV at ff_hot (-1.58 uV at tt, -1.72 uV at ss_cold)
      - extracted core
      - A, load_edge
-   * - Offset after the ramped edge with blank low
+   * - Correct steps skipped by blank over the falling edge
+     - every corner
+     - 1
+     - 1
+     - extracted core
+     - A, load_edge
+   * - Offset after the ramped 5 to 70 mV edge with blank low
      - every corner
      - +-50 uV
-     - -1169.5 uV at ss_cold, not met
+     - -1280.9 uV at ss_cold, not met (-968.5 uV at tt, -746.3 uV at ff_hot)
      - extracted core
      - A, load_edge
    * - Correct steps skipped over the ramped edge with blank low
@@ -436,17 +471,23 @@ limit are printed only.
      - 0
      - extracted core
      - A, load_edge
-   * - Model against transistors on residual offset, over the hold cases of
-       at least 30 uV
-     - every corner
+   * - Model against transistors on residual offset, over the physical hold
+       cases of at least 5 uV
+     - every corner, at least three cases
      - at most 15 uV
-     - 4.94 uV at ff_hot (0.30 at tt, 0.44 at ss_cold)
+     - 8.81 uV at ss_cold (1.15 uV at tt, 3.66 uV at ff_hot)
+     - model against extracted core
+     - A, model
+   * - Model against transistors on the edge case
+     - every corner
+     - +-3 uV
+     - 0.88 uV at ss_cold (0.21 uV at tt, 0.08 uV at ff_hot)
      - model against extracted core
      - A, model
    * - Model: OP2's finite-gain residual, OP1 and OP2 offsets 9 mV apart
      - tt
      - +-8 uV (its share of the residual budget)
-     - -4.36 uV
+     - -4.38 uV
      - model
      - A, model
    * - Sequencer bench against its reference model, errors
@@ -484,7 +525,7 @@ The noise row is the amplify-phase density from ``.noise``, as the
 specification states. ngspice has no periodic noise analysis, and devices are
 silent in transient, so the folded sampling noise of the clocked circuit is an
 estimate of the model from ``.noise`` of OP1 and OP2 and the loop benches'
-crossovers: 302 to 394 nV/rtHz at 10 kHz, 304 to 396 nV/rtHz in total (section
+crossovers: 308 to 406 nV/rtHz at 10 kHz, 311 to 408 nV/rtHz in total (section
 5).
 
 The closed-loop response at every corner is shown below (run A, ``ac``). The
@@ -546,18 +587,18 @@ is repeated below in uV at the input, for OP1 and OP2 offsets 9 mV apart at a
      - ff_hot
      - Share
    * - OP2 finite gain
-     - -4.36
-     - -3.63
-     - -11.08
+     - -4.38
+     - -3.59
+     - -12.28
      - 8
    * - Settling of the correct OP1 step
-     - -0.02
+     - -0.05
      - 0.50
-     - -0.02
+     - 0.01
      - 1
    * - Settling of the null OP2 step, passed on
      - -0.03
-     - -0.21
+     - -0.20
      - -0.01
      - 1
    * - Injection on hold1 after dummies
@@ -571,23 +612,25 @@ is repeated below in uV at the input, for OP1 and OP2 offsets 9 mV apart at a
      - -0.70
      - 5
    * - Droop of hold1 over the hold interval
-     - -0.29
+     - -0.30
      - -0.25
-     - -0.41
+     - -0.64
      - 5
    * - Total
-     - -5.09
-     - -3.89
-     - -12.09
+     - -5.56
+     - -4.25
+     - -13.68
      - 25
 
-OP2's finite gain leaves more than its share at ff_hot, where OP2's gain is
-lowest, and every total stays within the 50 uV limit. The small-signal gain of
-the amplify phase is 0.87 %, 0.50 % and 3.51 % low at tt, ss_cold and ff_hot
-with 0.1 V out (model, from the ac bench at DC), and the divider's ratio is
-exact. Each correct step nulls the whole input error at the output level of
-that moment, so the gain error acts only on changes of the input between
-correct steps (section 6.6).
+OP2's finite gain leaves more than its 8 uV share at ff_hot, where OP2's gain is
+lowest, and every total stays within the 50 uV limit. A full-scale edge between
+correct steps adds 1.49, 1.61 and 3.92 uV at tt, ss_cold and ff_hot through
+OP1's finite gain over the 1.3 V output move (model, from the gain bench). The
+small-signal gain of the amplify phase is 0.009 %, 0.006 % and 0.035 % low at
+tt, ss_cold and ff_hot with 0.1 V out (model, from the ac bench at DC), and the
+divider's ratio is exact. Each correct step nulls the whole input error at the
+output level of that moment, so the gain error acts only on changes of the input
+between correct steps (section 6.6).
 
 6 Timing
 ========
@@ -693,7 +736,7 @@ rising edge two clocks earlier (counts 10 to 17). If any of these eight edges
 sees it high, ``corr1`` stays open through step 5 of that frame, and OP1 keeps
 the previous correction for one more hold interval. The sense step and OP2's own
 null run as usual. A skipped frame costs the droop of one more hold interval
-(0.22 uV at ff_hot, 3 sigma, run A), so ``blank`` may stay high for many
+(0.25 uV at ff_hot, 3 sigma, run A), so ``blank`` may stay high for many
 frames.
 
 6.4 ready
@@ -731,8 +774,8 @@ therefore keep the rules below.
 
 An edge that breaks the contract is corrected by the next frame, so its error
 lasts one hold interval. A 5 to 70 mV step 0.5 us before ``corr1`` opens leaves
--18862 uV over that interval at tt and at most 2.82 uV over the next one at
-every corner (run A, hold and load_edge).
+-18862 uV over that interval at tt, and -43.0 uV over the next one at ss_cold
+and within 0.6 uV at tt and ff_hot (run A, hold and load_edge).
 Only the ping-pong variant, which is not built, would remove that limit for
 edges that cannot wait, such as a short-circuit turn-off.
 
@@ -761,40 +804,48 @@ given in the table below.
      - glitch_mv, samples 1 and 2
    * - tt
      - 5 mV
-     - 31.98 and 3.70
+     - 6.12 and 61.96
    * - tt
      - 70 mV
-     - 41.71 and 6.87
+     - 6.39 and 77.36
    * - ss_cold
      - 5 mV
-     - 28.80 and 0.05
+     - 9.46 and 62.19
    * - ss_cold
      - 70 mV
-     - 35.58 and 3.13
+     - 10.04 and 72.67
    * - ff_hot
      - 5 mV
-     - 44.89 and 21.78
+     - 5.42 and 62.34
    * - ff_hot
      - 70 mV
-     - 71.40 and 31.13
+     - 4.54 and 86.68
 
-The glitch lies inside the correct step, which ``busy`` covers. In every system
-run of run A the clock-period mean of OP1's input error in the last clock
-before the fourth ``corr1`` opens is within 1.8 uV of its mean in the first
-clock of the hold interval, so OP1 has recovered within the step.
+The glitch lies inside the correct step, which ``busy`` covers. In the system
+runs of run A the clock-period mean of OP1's input error in the last clock
+before the fourth ``corr1`` opens is within 1.4 uV of its mean in the first
+clock of the hold interval, except at ss_cold, 5 mV, sample 2, where the two
+means are 7.9 and -0.6 uV. OP1 has therefore recovered within the step.
 
 8 Layout
 ========
 
-The drawn core contains OP1 with its adjust pair, the hold switches and the
-hold capacitors. It is drawn by Magic Tcl scripts with the kit's device
-generators and explicit wiring. OP1's input pair is common-centroid with end
-dummies inside a guard ring, and the two hold sides are mirror images with
-their capacitor units interleaved in one row. The hold nodes lie under a vss
-sheet on m5 and between vss guards on m4, away from the control lines, ``out``
-and ``adjin``.
+The drawn core contains OP1 with its adjust pair, the hold switches and the hold
+capacitors. It is drawn by Magic Tcl scripts with the kit's device generators
+and explicit wiring. OP1 is one stack of blocks, from the Miller capacitor and
+its zero resistor at the bottom through the resistor arrays, the NMOS block
+(driver, references, cascodes and sinks), the adjust pair and the input pair to
+the PMOS block (cascodes, degenerated sources, references and load) at the top.
+Every block above the compensation lies in its own tap ring. The input pair and
+the sinks are common-centroid over two rows, the other pairs are interleaved in
+one row, and every pair has end dummies. Blocks of more than two rows carry tap
+bands between their rows for the latch-up distance. The two hold sides are
+mirror images with their capacitor units interleaved in one row. The hold nodes
+lie under a vss sheet on m5 and between vss guards on m4, away from the control
+lines, ``out`` and ``adjin``.
 
-The drawn cells and the sequencer's block are given in the table below.
+The drawn cells and the sequencer's block are given in the table below. The
+size of a drawn cell is that of its bounding box.
 
 .. list-table::
    :header-rows: 1
@@ -805,21 +856,21 @@ The drawn cells and the sequencer's block are given in the table below.
      - Area
      - Run
    * - ``az_core``
-     - 392.3 x 107.5 um
-     - 0.042 mm2
+     - 417.7 x 159.5 um
+     - 0.067 mm2
      - B
    * - ``hold``
      - 304.7 x 35.6 um
      - 0.011 mm2
-     - B
+     - A
    * - ``az_sequencer``
      - 70 x 70 um die
      - 975 um2 of cells after synthesis
      - A, seq_flow
 
 ``az_core`` passes DRC in KLayout and Magic with no violation, and LVS in netgen
-with 65 devices and 9 ports matched. Its capacitance-only extraction has
-1938 fF of wiring. The planted fault that leaves out the via stack from the
+with 81 devices and 9 ports matched. Its capacitance-only extraction has
+2616 fF of wiring. The planted fault that leaves out the via stack from the
 p-side inner hold switch to its capacitors fails LVS, as it must (run B). The
 layout is shown below.
 
@@ -830,9 +881,9 @@ layout is shown below.
 9 Not met
 =========
 
-The rows that are not met are given in the table below, from
-``signoff/pending``. Every other row of the specification and of the project
-is met in runs A and B.
+The rows and the project's own item that are not met are given in the table
+below, from ``signoff/pending``. Every other row of the specification and of
+the project is met in runs A and B.
 
 .. list-table::
    :header-rows: 1
@@ -841,38 +892,38 @@ is met in runs A and B.
    * - Item
      - Figure
      - Reason
+   * - OP1's DC gain in service at 0.1 V out (``op1_gain_low``)
+     - 94.7 dB at ff_hot, 106.9 dB at tt and 109.7 dB at ss_cold (run A),
+       and 96.2 dB at ff, 125 C, 1.7 V on the schematic (``make crossings``)
+     - At 125 C the driver carries 44 uA in moderate inversion and gives only
+       11 dB at 0.1 V out. The folded first stage gives 85 dB there, limited
+       by the conductance at the fold node over the cascodes' intrinsic gain.
+       Seven sizings of the folded cascode reached 96.3 dB at best on the
+       schematic. The gain at 1.4 V out, which sets the edge rows, is met
+       (110.6 dB, run A).
    * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
        (``hold_load_step``)
      - -18862 uV at tt (run A)
      - The step breaks the load driver contract of section 6.6. OP1 is still
        slewing when ``corr1`` opens, and the correct step stores its input
        error as offset for that hold interval. The next frame takes it out
-       (at most 2.82 uV, ``hold_load_step_recovery``, run A). Only the
+       (-43.0 uV at ss_cold, ``hold_load_step_recovery``, run A). Only the
        ping-pong variant, which is not built, removes it for edges that cannot
        wait.
-   * - Edge right after corr1 opens, at the corners other than ff_hot
-     - 132.6 uV at tt (``signoff sim signoff/stayzero.toml hold --corner tt
-       --samples 0``), 145.1 uV at ss_cold and 62 to 169 uV at the crossings
-       on the schematic (``make crossings``)
-     - OP1's gain at 1.4 V out is only 78 to 83 dB with the divider on its
-       output, and the gain error stays until the next correct step. An OP1
-       with more gain is not built. The row itself is judged at ff_hot, where
-       it is met (35.6 uV, run A).
-   * - Ramped edge with ``blank`` high (``load_edge_ramp``)
-     - 128.6 uV at tt and 139.3 uV at ss_cold, met at ff_hot (31.8 uV),
-       run A
-     - The correction made at 5 mV is kept over the rest of the frame whose
-       correct step ``blank`` skipped, and OP1's input error at 1.4 V out is
-       that much larger. The next correct step takes it out. Three sizing
-       attempts left 54 to 67 uV at tt on the schematic, and a first stage of
-       higher gain is not built.
-   * - Step edge with ``blank`` high (``load_edge_step``)
-     - 128.6 uV at tt and 139.3 uV at ss_cold, met at ff_hot (31.9 uV),
-       run A
-     - the same gain error as ``load_edge_ramp``
    * - Ramped edge with ``blank`` low (``load_edge_ramp_unannounced``)
-     - -888.0 uV at tt, -1169.5 uV at ss_cold and -707.3 uV at ff_hot,
+     - -968.5 uV at tt, -1280.9 uV at ss_cold and -746.3 uV at ff_hot,
        run A
      - An expected miss. The ramp runs through the correct step, which stores
        OP1's lag for one hold interval. Only the ping-pong variant, which is not
        built, removes it.
+   * - Correction from a negative input error of OP1 beyond about 50 uV
+       (``correct_loop_recovery``)
+     - 4920 uV after two frames from a start 3.5 mV off at tt, and -4700 uV
+       with OP1 and OP2 offsets 9 mV apart at the crossing fs, on the
+       schematic (design notes 13.2 and ``make crossings``), outside runs A
+       and B
+     - OP2 runs open loop in the sense step and rails. The correct step then
+       pulls the hold to about 20 mV, throws OP1's output to ground, and
+       recovers from the 5 mV shunt at only 0.13 V/us, so the error can repeat
+       in every frame. The cure lies in the nulling sequence or in OP2's swing
+       in the sense step, and it is not built.

@@ -42,8 +42,8 @@ subcircuit in `ip/`, except the divider, which `tools/gen_fbnet.py` types out.
 
 | Cell | File | Contents |
 |---|---|---|
-| `az_core` | `ip/az_core.spice`, `ip/op1.spice`, `layout/az_core.tcl`, `layout/op1.tcl` | OP1 with its adjust pair and its hold network, drawn |
-| `op2` | `ip/op2.spice` | nulling amplifier, same topology as OP1, smaller |
+| `az_core` | `ip/az_core.spice`, `ip/op1.spice`, `layout/az_core.tcl`, `layout/op1.tcl` | OP1 (folded cascode and Miller second stage) with its adjust pair and its hold network, drawn |
+| `op2` | `ip/op2.spice` | nulling amplifier, two stages with an NMOS mirror load |
 | `hold` | `ip/hold.spice`, `layout/hold.tcl` | differential T-switch hold with half-size dummies, 5 pF a side, drawn |
 | `insw` | `ip/insw.spice` | OP2 input selector, two transmission gates with dummies |
 | `fbnet` | `ip/fbnet.spice` | gain-of-20 divider, 20 matched 10 kohm res_high_po units |
@@ -78,25 +78,34 @@ load driver's contract are in `doc/datasheet.rst`, section 6.
 The core (OP1 with its adjust pair, the hold switches and the hold capacitors)
 is drawn by three Magic Tcl scripts, which `make layout` runs in batch Magic to
 write `build/layout/az_core.gds` and `build/layout/hold.gds`. Devices come from
-the kit's generators, and every wire is an explicit box of the scripts. OP1's
-input pair is common-centroid with end dummies inside a guard ring, the NMOS
-mirror and the adjust pair are interdigitated with end dummies, and the two
-hold sides are mirror images about the axis of the hold buses, with their
-capacitor units interleaved in one row (p n n p n p p n). The hold nodes, the
-hold buses and their via stacks lie under a vss sheet on m5 and between vss
-guards on m4, away from the control lines, `out` and `adjin`. Every port is
-labelled on metal in the top cell. The layout is shown below
-(`tools/layout_png.py`, `make layout_png`).
+the kit's generators, and every wire is an explicit box of the scripts. OP1 is
+one stack of blocks. The Miller capacitor and its zero resistor lie at the
+bottom, and above them, each in its own tap ring, come the resistor arrays, the
+NMOS block (driver, fold and source references, cascodes and sinks), the adjust
+pair, the input pair and the PMOS block (cascodes, degenerated sources,
+references and load). The input pair and the sinks are common-centroid over two
+rows, the other pairs are interleaved ABBA in one row, each pair has end
+dummies, and the resistor pairs are interleaved between dummy strips. A block of
+more than two rows has tap bands between its rows for the latch-up distance. The
+driver is drawn as one-finger parts at L = 0.25 um, because below L = 0.33 um
+the generator staggers the gate contacts of a multi-finger device. The two hold
+sides are mirror images about the axis of the hold buses, with their capacitor
+units interleaved in one row (p n n p n p p n). The hold nodes, the hold buses
+and their via stacks lie under a vss sheet on m5 and between vss guards on m4,
+away from the control lines, `out` and `adjin`. Every port is labelled on metal
+in the top cell. The layout is shown below (`tools/layout_png.py`,
+`make layout_png`).
 
 ![az_core layout](doc/az_core_layout.png)
 
-The drawn cells are given in the table below. The core passes DRC (KLayout and
-Magic), LVS (netgen, 65 devices and 9 ports) and extraction (1938 fF of wiring)
-in `signoff run signoff/az_core.toml`.
+The drawn cells are given in the table below, with the size of each cell's
+bounding box. The core passes DRC (KLayout and Magic), LVS (netgen, 81 devices
+and 9 ports) and extraction (2616 fF of wiring) in
+`signoff run signoff/az_core.toml`.
 
 | Cell | Size | Area |
 |---|---|---|
-| `az_core` | 392.3 x 107.5 um | 0.042 mm2 |
+| `az_core` | 417.7 x 159.5 um | 0.067 mm2 |
 | `hold` | 304.7 x 35.6 um | 0.011 mm2 |
 
 Every bench that holds `az_core` or `hold` simulates the extraction of the
@@ -117,20 +126,20 @@ and samples is given.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Offset after auto-zero, worst over the hold interval, 3 sigma of 10 samples | +-50 uV | 11.7 uV | ss_cold, 5 mV | hold | extracted core |
-| Offset drift over one hold interval, ff_hot, 3 sigma of 10 samples | +-20 uV | 0.22 uV | ff_hot, 5 mV | hold | extracted core |
-| Closed-loop -3 dB bandwidth, gain 20 into 10 pF | at least 200 kHz | 1088 kHz | ss_cold, 5 mV | ac | extracted core |
-| Phase margin, signal loop | at least 50 deg | 61.7 deg | ff_hot, 70 mV | loop_signal | extracted core |
+| Offset after auto-zero, worst over the hold interval, 3 sigma of 10 samples | +-50 uV | 13.9 uV | ss_cold, 70 mV | hold | extracted core |
+| Offset drift over one hold interval, ff_hot, 3 sigma of 10 samples | +-20 uV | 0.25 uV | ff_hot, 5 mV | hold | extracted core |
+| Closed-loop -3 dB bandwidth, gain 20 into 10 pF | at least 200 kHz | 1314 kHz | ss_cold, 5 mV | ac | extracted core |
+| Phase margin, signal loop | at least 50 deg | 59.9 deg | ff_hot, 70 mV | loop_signal | extracted core |
 | Phase margin, null OP2 loop | at least 50 deg | 81.1 deg | ff_hot | loop_null2 | extracted core |
-| Phase margin, correct OP1 loop | at least 50 deg | 60.2 deg | ff_hot | loop_null1 | extracted core |
-| Input noise at 10 kHz, amplify phase, estimate from .noise | at most 60 nV/rtHz | 39.0 nV/rtHz | ff_hot | noise | extracted core |
-| Whole circuit, offset after the third cycle, tt, 2 samples | +-50 uV | 0.95 uV | tt, 70 mV | system | extracted core |
-| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | 4.53 uV | ff_hot, 5 mV | system | extracted core |
-| Whole circuit, offset before nulling (printed only) | none | -216 to 2053 uV | | system | extracted core |
-| Offset at tt, stretch goal (printed only) | +-15 uV | 0.95 uV | tt, 70 mV | system | extracted core |
-| Supply current, tt, mean over one frame | at most 150 uA | 67.9 uA | tt, 5 mV | system | extracted core |
-| Bias start-up from a 10 us supply ramp, to 2 % | at most 20 us | 14.2 us | ss_cold | startup | schematic (bias loaded by OP1 and OP2) |
-| Model against transistors on residual offset, hold cases of at least 30 uV | at most 15 uV | 4.94 uV | ff_hot | model | model against extracted core |
+| Phase margin, correct OP1 loop | at least 50 deg | 62.9 deg | ff_hot | loop_null1 | extracted core |
+| Input noise at 10 kHz, amplify phase, estimate from .noise | at most 60 nV/rtHz | 43.2 nV/rtHz | ff_hot | noise | extracted core |
+| Whole circuit, offset after the third cycle, tt, 2 samples | +-50 uV | 1.97 uV | tt, 70 mV | system | extracted core |
+| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | 4.44 uV | ff_hot, 5 mV | system | extracted core |
+| Whole circuit, offset before nulling (printed only) | none | -296 to 2472 uV | | system | extracted core |
+| Offset at tt, stretch goal (printed only) | +-15 uV | 1.97 uV | tt, 70 mV | system | extracted core |
+| Supply current, tt, mean over one frame | at most 150 uA | 75.5 uA | tt, 5 mV | system | extracted core |
+| Bias start-up from a 10 us supply ramp, to 2 % | at most 20 us | 14.2 us | ss_cold | startup | extracted core (bias loaded by the core and OP2) |
+| Model against transistors on residual offset, physical hold cases of at least 5 uV | at most 15 uV | 8.81 uV | ss_cold | model | model against extracted core |
 | Sequencer bench against its reference model | 0 errors | 0 | | seq_bench | RTL, Icarus |
 | Outputs unknown after reset | 0 | 0 | | seq_reset | RTL, Icarus |
 | Setup and hold slack, slow Liberty corner (ss, 100 C, 1.60 V), 5 % derate | at least 0 ns | 297.34 and 0.83 ns | | seq_flow | routed sky130_fd_sc_hd |
@@ -139,8 +148,8 @@ and samples is given.
 
 The noise row is the amplify-phase density from `.noise`, as the specification
 states. ngspice has no periodic noise analysis, so the folded sampling noise of
-the clocked circuit is the model's estimate: 302 to 394 nV/rtHz at 10 kHz, and
-304 to 396 nV/rtHz in total. The model's error budget is `doc/error_budget.rst`,
+the clocked circuit is the model's estimate: 308 to 406 nV/rtHz at 10 kHz, and
+311 to 408 nV/rtHz in total. The model's error budget is `doc/error_budget.rst`,
 and the datasheet is `doc/datasheet.rst`.
 
 The same run prints the figures below, which no row of the specification
@@ -148,8 +157,8 @@ bounds.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 3.7 to 41.7 mV | 0.05 to 35.6 mV | 21.8 to 71.4 mV | system |
-| Supply current, mean over one frame (`idd_ua`) | 60.5 to 67.9 uA | 38.7 to 45.3 uA | 101.3 to 109.9 uA | system |
+| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 6.1 to 77.4 mV | 9.5 to 72.7 mV | 4.5 to 86.7 mV | system |
+| Supply current, mean over one frame (`idd_ua`) | 68.4 to 75.5 uA | 43.9 to 50.4 uA | 113.8 to 122.2 uA | system |
 | `ready` rises at (`ready_us`), reset released at 2 us | 100.5 us | 100.5 us | 100.5 us | system |
 | Bias current of each sink (`ib1_ua`, `ib2_ua`) | 2.00 uA | 1.34 uA | 3.18 uA | startup |
 | vref (`vref_v`) | 0.397 V | 0.375 V | 0.419 V | startup |
@@ -159,21 +168,28 @@ The project adds the rows below from the design reviews
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
+| OP1's DC gain in service at 0.1 V out, divider and 10 pF on its output (`op1_gain_low`) | at least 100 dB | 94.7 dB, not met (106.9 at tt, 109.7 at ss_cold) | ff_hot | gain | extracted core |
+| The same at 1.4 V out (`op1_gain_high`) | at least 100 dB | 110.6 dB | ff_hot | gain | extracted core |
 | Null OP2, correct OP1 and vref loops negative at DC (`dc_loop_sign`) | 1 | 1 | every corner | loop_null2, loop_null1, loop_vref | extracted core |
+| Phase margin, correct OP1 loop with the shunt at 70 mV (`pm_null1_high`) | at least 50 deg | 64.0 deg | ss_cold | loop_null1 | extracted core |
 | Phase margin of the vref buffer, loaded by both holds, either hold closed | at least 50 deg | 62.3 deg | ff_hot | loop_vref | extracted core |
-| Offset with a 9 mV threshold shift on one OP2 input device | +-50 uV | 4.3 uV | ss_cold, 5 mV | hold | extracted core |
-| Offset with OP1 and OP2 offsets 9 mV apart | +-50 uV | 11.0 uV | ss_cold, 5 mV | hold | extracted core |
-| The same at ff, 125 C, 1.7 V | +-50 uV | -24.0 uV | ff_hot at 1.7 V, 5 mV | hold | extracted core |
-| Offset with OP2's output pulled to either rail over the hold interval | +-50 uV | 3.1 uV | ff_hot, 5 mV | hold | extracted core |
-| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens | +-50 uV | 35.6 uV | ff_hot | hold | extracted core |
+| Offset with a 9 mV threshold shift on one OP2 input device | +-50 uV | 2.2 uV | ss_cold, 5 mV | hold | extracted core |
+| Offset with OP1 and OP2 offsets 9 mV apart | +-50 uV | -13.1 uV | ss_cold, 5 mV | hold | extracted core |
+| The same at ff, 125 C, 1.7 V | +-50 uV | -23.6 uV | ff_hot at 1.7 V, 5 mV | hold | extracted core |
+| Offset with OP2's output pulled to either rail over the hold interval | +-50 uV | 0.85 uV | ff_hot, 5 mV | hold | extracted core |
+| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens, every corner | +-50 uV | 8.12 uV (6.17 at tt, 5.99 at ss_cold) | ff_hot | hold | extracted core |
+| Change of OP1's hold across that edge, referred to the input (`edge_coupling`) | +-5 uV | -0.21 uV | tt | hold | extracted core |
 | Offset after a 5 to 70 mV load step 0.5 us before corr1 opens | +-50 uV | -18.9 mV, not met | tt | hold | extracted core |
-| Offset over the next frame's hold interval after that step, blank low | +-50 uV | 2.82 uV | ff_hot | load_edge | extracted core |
-| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank over it | +-50 uV | 139.3 uV, not met (128.6 at tt, 31.8 at ff_hot) | ss_cold | load_edge | extracted core |
+| Offset over the next frame's hold interval after that step, blank low | +-50 uV | -43.0 uV | ss_cold | load_edge | extracted core |
+| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank over it | +-50 uV | 4.39 uV | ff_hot | load_edge | extracted core |
 | Correct steps skipped by blank over that edge | 1 | 1 | every corner | load_edge | extracted core |
-| The same edge as a 1 ns step | +-50 uV | 139.3 uV, not met (128.6 at tt, 31.9 at ff_hot) | ss_cold | load_edge | extracted core |
-| The ramped edge with blank low, through a correct step | +-50 uV | -1170 uV, not met (expected) | ss_cold | load_edge | extracted core |
+| The same edge as a 1 ns step | +-50 uV | 4.39 uV | ff_hot | load_edge | extracted core |
+| The ramped edge from 70 to 5 mV, blank over it (`load_edge_fall`) | +-50 uV | -3.56 uV | ff_hot | load_edge | extracted core |
+| Correct steps skipped by blank over the falling edge | 1 | 1 | every corner | load_edge | extracted core |
+| The ramped 5 to 70 mV edge with blank low, through a correct step | +-50 uV | -1281 uV, not met (expected) | ss_cold | load_edge | extracted core |
 | Correct steps skipped over that edge with blank low | 0 | 0 | every corner | load_edge | extracted core |
-| Model: OP2's finite-gain residual, 9 mV offset difference, against its budget share | +-8 uV | -4.36 uV | tt | model | model |
+| Model against transistors on the edge case of the hold bench (`model_edge`) | +-3 uV | 0.88 uV | ss_cold | model | model against extracted core |
+| Model: OP2's finite-gain residual, 9 mV offset difference, against its budget share | +-8 uV | -4.38 uV | tt | model | model |
 
 The drawn core alone is judged by `signoff run signoff/az_core.toml`, whose row
 is given below. Its bench is the hold bench, with the core as drawn and
@@ -181,13 +197,18 @@ extracted and the other blocks from their netlists.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Offset of the drawn core after one correct-and-hold frame, 3 sigma of 10 samples | +-50 uV | 12.0 uV | ss_cold, 5 mV | hold | extracted core |
+| Offset of the drawn core after one correct-and-hold frame, 3 sigma of 10 samples | +-50 uV | -9.44 uV | ss_cold, 5 mV | hold | extracted core |
 
 The block benches were also run once at six crossings of the specification's
-ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row of
-the specification is met there. The thinnest margins are 58.5 deg in the signal
-loop at ss, -40 C, 1.7 V with poly and MIM low, and 43.8 uV with OP1 and OP2
-offsets 9 mV apart at ss, 125 C, 1.7 V.
+ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row is
+met there except in three cases. The load step 0.5 us before corr1 opens leaves
+-13.8 to -23.6 mV at every crossing, as at the corners. OP1's gain at 0.1 V out
+is 96.2 dB at ff, 125 C, 1.7 V. The crossing fs leaves -4700 uV with OP1 and OP2
+offsets 9 mV apart (-7246 uV at 1.7 V), because the correct loop is caught at
+the low rail. The thinnest margins among the rows met are 59.6 deg in the signal
+loop at ss, -40 C, 1.7 V with poly and MIM low, 33.3 uV with a 9 mV threshold
+shift on OP2 at ff, 125 C, 1.7 V, and 100.04 dB of OP1 gain at 0.1 V out at ss,
+125 C, 1.7 V.
 
 A whole CI run in a fresh clone took 953 s on 8 cores, with an empty HOME. What is not met or
 not built yet is listed in `signoff/pending`, which CI prints.
