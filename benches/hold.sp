@@ -35,8 +35,8 @@ vos1 core_inp inp {vos1}
 xbias  ib1 ib2 vref vdd 0 bias
 xcore  core_inp fb out out2 vref corr1 ib1 vdd 0 az_core
 xfb    out fb 0 0 fbnet
-xsel   inp fb inm short2 sense1 vdd 0 insw
-xop2   inp inm out2 hold2p hold2n ib2 vdd 0 op2
+xsel   inp fb inn2 short2 sense1 vdd 0 insw
+xop2   inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
 xhold2 out2 vref null2 hold2p hold2n vdd 0 hold
 cload  out 0 10p
 
@@ -46,7 +46,7 @@ cw_out    out    0 10f
 cw_fb     fb     0 20f
 cw_out2   out2   0 30f
 cw_vref   vref   0 40f
-cw_inm    inm    0 10f
+cw_inn2   inn2   0 10f
 cw_ib1    ib1    0 15f
 cw_ib2    ib2    0 15f
 cw_hold2p hold2p 0 8f
@@ -98,8 +98,8 @@ set wr_vecnames
 * device's own delvto, which already holds its corner and mismatch.
 let shift2 = @vdvt2[dc]
 if shift2 <> 0
-  let shifted2 = @m.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] + shift2
-  alter @m.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
+  let shifted2 = @m.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto] + shift2
+  alter @m.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
 end
 
 save v(inp) v(fb) v(corr1) v(xcore.holdp) v(xcore.holdn)

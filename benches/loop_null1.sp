@@ -22,8 +22,8 @@ csource inp 0 1p
 xbias  ib1 ib2 vref vdd 0 bias
 xcore  inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb    out fb 0 0 fbnet
-xsel   inp fb inm short2 sense1 vdd 0 insw
-xop2   inp inm out2 hold2p hold2n ib2 vdd 0 op2
+xsel   inp fb inn2 short2 sense1 vdd 0 insw
+xop2   inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
 xhold2 trim2 vref null2 hold2p hold2n vdd 0 hold
 cload  out 0 10p
 
@@ -31,7 +31,7 @@ cload  out 0 10p
 cw_fb     fb     0 20f
 cw_out2   out2   0 30f
 cw_vref   vref   0 40f
-cw_inm    inm    0 10f
+cw_inn2   inn2   0 10f
 
 * controls through 1 kohm, start in the null OP2 step for the trim
 vshort2 short2_d 0 {vdd}

@@ -40,8 +40,8 @@ rcorr1    corr1s   corr1    1k
 * Null OP2 step
 *------------------------------------------------------------------------------
 
-xinsw     inp fb inm short2 sense1 vdd 0 insw
-xop2      inp inm out2 hold2p hold2n ib2 vdd 0 op2
+xinsw     inp fb inn2 short2 sense1 vdd 0 insw
+xop2      inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
 xhold2    holdin vref null2 hold2p hold2n vdd 0 hold
 
 * The signal path runs on, and its open hold loads out2.
@@ -53,7 +53,7 @@ cload     out 0 10p
 cw_fb     fb       0        20f
 cw_vref   vref     0        40f
 cw_out2   out2     0        30f
-cw_inm    inm      0        10f
+cw_inn2   inn2     0        10f
 cw_hold2p hold2p   0        8f
 cw_hold2n hold2n   0        8f
 

@@ -20,16 +20,16 @@ rsource shunt inp 100
 csource inp 0 1p
 
 * bias with its buffer drawn out, so that the loop can be broken at its output
-xcore    vbp vbn vcn vdd 0 bias_core
+xcore    bias_p bias_n cascode_n vdd 0 bias_core
 xdivider tap vdd 0 vref_divider
-xbuffer  tap vref buffer_out vbp vbn vdd 0 vref_buffer
-xsinks   ib1 ib2 vbn vcn 0 bias_sinks
+xbuffer  tap vref buffer_out bias_p bias_n vdd 0 vref_buffer
+xsinks   ib1 ib2 bias_n cascode_n 0 bias_sinks
 
 * blocks as wired in stayzero, OP2's hold fed from its trim
 xaz    inp fb out out2 vref corr1 ib1 vdd 0 az_core
 xfb    out fb 0 0 fbnet
-xsel   inp fb inm short2 sense1 vdd 0 insw
-xop2   inp inm out2 hold2p hold2n ib2 vdd 0 op2
+xsel   inp fb inn2 short2 sense1 vdd 0 insw
+xop2   inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
 xhold2 trim2 vref null2 hold2p hold2n vdd 0 hold
 cload  out 0 10p
 vtrim2 trim2 0 0.4
@@ -38,7 +38,7 @@ vtrim2 trim2 0 0.4
 cw_fb     fb     0 20f
 cw_out2   out2   0 30f
 cw_vref   vref   0 40f
-cw_inm    inm    0 10f
+cw_inn2   inn2   0 10f
 cw_ib1    ib1    0 15f
 cw_ib2    ib2    0 15f
 

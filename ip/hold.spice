@@ -1,149 +1,81 @@
 *------------------------------------------------------------------------------
 * hold.spice  differential T-switch hold with dummies
 *------------------------------------------------------------------------------
-
 .subckt hold in ref ctl holdp holdn vdd vss
 
-*------------------------------------------------------------------------------
-* Control buffer and delay
-*------------------------------------------------------------------------------
+* control buffer
+xrestore_n        ctl_bar        ctl            vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ minimum inverter, restores the slow control edge
+xrestore_p        ctl_bar        ctl            vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width for equal edges
+xbuffer_n         buffered       ctl_bar        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ drives the delay chain and both gates
+xbuffer_p         buffered       ctl_bar        vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
 
-* minimum inverter, restores the slow control edge
-Xctl_n    ctlb   ctl    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the NMOS width for equal edges
-Xctl_p    ctlb   ctl    vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum inverter
-Xbuf_n    ctlbuf ctlb   vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the NMOS width
-Xbuf_p    ctlbuf ctlb   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
+* delay chain
 * Two delayed copies order the opening: inner gates, then outer gates, then
 * the midpoint tie. Long channels give about 2 ns a stage at typical.
-* long channel for delay
-Xdly1_n   dly1   ctlbuf vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel for delay
-Xdly1_p   dly1   ctlbuf vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* long channel for delay
-Xdly2_n   ctld   dly1   vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel for delay
-Xdly2_p   ctld   dly1   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* long channel for delay
-Xdly3_n   ctldb  ctld   vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel for delay
-Xdly3_p   ctldb  ctld   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* long channel for delay
-Xdly4_n   ctld2  ctldb  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel for delay
-Xdly4_p   ctld2  ctldb  vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay1_n         buffered_bar   buffered       vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ L 2 for the delay
+xdelay1_p         buffered_bar   buffered       vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=2     ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ L 2, twice the NMOS width
+xdelay2_n         outer_on       buffered_bar   vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ first delayed copy, outer NMOS gates
+xdelay2_p         outer_on       buffered_bar   vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=2     ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ L 2
+xdelay3_n         outer_off      outer_on       vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ outer PMOS gates
+xdelay3_p         outer_off      outer_on       vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=2     ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ L 2
+xdelay4_n         outer_on_late  outer_off      vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ second delayed copy, for the midpoint tie
+xdelay4_p         outer_on_late  outer_off      vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=2     ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ L 2
 
-*------------------------------------------------------------------------------
-* Gate phases
-*------------------------------------------------------------------------------
+* inner gates, closed only while ctl and its first delayed copy are both high
+xnand_buffered_n  nand_out       buffered       nand_stack  vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice minimum width for the series stack
+xnand_outer_n     nand_stack     outer_on       vss         vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ in series with xnand_buffered_n
+xnand_buffered_p  nand_out       buffered       vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ pull-up
+xnand_outer_p     nand_out       outer_on       vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ pull-up
+xinner_on_n       inner_on       nand_out       vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ inner NMOS gates, high while closed
+xinner_on_p       inner_on       nand_out       vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
 
-* inner gates close only when ctl and its first delayed copy are both high
-* NAND pull-down, twice minimum width for the series stack
-Xnand_na  nandx  ctlbuf nands  vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NAND pull-down, twice minimum width for the series stack
-Xnand_nb  nands  ctld   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NAND pull-up
-Xnand_pa  nandx  ctlbuf vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NAND pull-up
-Xnand_pb  nandx  ctld   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The NMOS dummies take inner_off, which rises only after inner_on has fallen,
+* so that each dummy draws its charge from the hold node and not through a
+* closed gate.
+xinner_off_n      inner_off      inner_on       vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ inner PMOS gates and NMOS dummies, low while closed
+xinner_off_p      inner_off      inner_on       vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
+xinner_on_late_n  inner_on_late  inner_off      vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ PMOS dummies, one inverter after inner_off
+xinner_on_late_p  inner_on_late  inner_off      vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
 
-* NMOS inner gates, high while closed
-* minimum inverter, drives two small gates
-Xsn_n     sn     nandx  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the NMOS width
-Xsn_p     sn     nandx  vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* midpoint tie, on only while ctl and its second delayed copy are both low
+xnor_buffered_n   tie_on         buffered       vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ pull-down
+xnor_late_n       tie_on         outer_on_late  vss         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ pull-down
+xnor_buffered_p   nor_stack      buffered       vdd         vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  $ wide for the series stack
+xnor_late_p       tie_on         outer_on_late  nor_stack   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  $ in series with xnor_buffered_p
 
-* The NMOS dummies take sp, which rises only after sn has fallen, so that each
-* dummy draws its charge from the hold node and not through a closed gate.
-* PMOS inner gates and NMOS dummies, low while closed
-* minimum inverter
-Xsp_n     sp     sn     vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the NMOS width
-Xsp_p     sp     sn     vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* PMOS dummies, one inverter after sp
-* minimum inverter
-Xdp_n     dp     sp     vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the NMOS width
-Xdp_p     dp     sp     vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* midpoint tie, on only when ctl and its second delayed copy are both low
-* NOR pull-down
-Xnor_na   tie    ctlbuf vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NOR pull-down
-Xnor_nb   tie    ctld2  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NOR pull-up, wide for the series stack
-Xnor_pa   nors   ctlbuf vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* NOR pull-up, wide for the series stack
-Xnor_pb   tie    ctld2  nors   vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-
-*------------------------------------------------------------------------------
-* P side: holdp follows in
-*------------------------------------------------------------------------------
-
+* p side, holdp follows in
 * The outer gates open one delay after the inner ones, so that the inner
 * channel charge splits against a driven midpoint.
-* outer gate, LVT for overdrive at 0.65 V, ss, -40 C, 1.7 V
-Xpo_n     in     ctld   midp   vss    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* outer gate, complementary half of the transmission gate
-Xpo_p     in     ctldb  midp   vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* midpoint tie to ref, about 3 kohm is ample against the outer leakage
-Xpt_n     midp   tie    ref    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inner gate, with the outer one 2 to 6 kohm, 28 ns with 5 pF at worst
-Xpi_n     midp   sn     holdp  vss    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* inner gate, complementary half
-Xpi_p     midp   sp     holdp  vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* half-size dummy of the inner NMOS
-Xpd_n     holdp  sp     holdp  vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half-size dummy of the inner PMOS
-Xpd_p     holdp  dp     holdp  vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 pF hold in four 25 um units, because the kit's MIM generator stops at
-* 30 um a side. 0.1 fC of residual charge moves 5 pF by 20 uV.
-* 1.27 pF unit, a quarter of the hold
-Xpc0      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 1.27 pF unit
-Xpc1      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 1.27 pF unit
-Xpc2      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 1.27 pF unit
-Xpc3      holdp  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xholdp_outer_n    in             outer_on       midpoint_p  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ LVT for overdrive at 0.65 V, ss, -40 C, 1.7 V
+xholdp_outer_p    in             outer_off      midpoint_p  vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ complementary half of the outer gate
+xholdp_tie_n      midpoint_p     tie_on         ref         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ about 3 kohm, ample against the outer leakage
+xholdp_inner_n    midpoint_p     inner_on       holdp       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ 2 to 6 kohm with the outer gate, 28 ns with 5 pF at worst
+xholdp_inner_p    midpoint_p     inner_off      holdp       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ complementary half of the inner gate
+xholdp_dummy_n    holdp          inner_off      holdp       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ half-size dummy of xholdp_inner_n
+xholdp_dummy_p    holdp          inner_on_late  holdp       vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ half-size dummy of xholdp_inner_p
 
-*------------------------------------------------------------------------------
-* N side: holdn follows ref, a copy of the p side
-*------------------------------------------------------------------------------
+* 5 pF in four 25 um units, because the kit's MIM generator stops at 30 um a
+* side. 0.1 fC of residual charge moves 5 pF by 20 uV.
+xholdp_cap0       holdp          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ 1.27 pF, a quarter of the hold
+xholdp_cap1       holdp          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
+xholdp_cap2       holdp          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
+xholdp_cap3       holdp          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
 
-* outer gate, matches the p side
-Xno_n     ref    ctld   midn   vss    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* outer gate, matches the p side
-Xno_p     ref    ctldb  midn   vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* midpoint tie, matches the p side
-Xnt_n     midn   tie    ref    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inner gate, matches the p side
-Xni_n     midn   sn     holdn  vss    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* inner gate, matches the p side
-Xni_p     midn   sp     holdn  vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* half-size dummy, matches the p side
-Xnd_n     holdn  sp     holdn  vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half-size dummy, matches the p side
-Xnd_p     holdn  dp     holdn  vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 pF hold in four units, matches the p side
-Xnc0      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 1.27 pF unit
-Xnc1      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 1.27 pF unit
-Xnc2      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 1.27 pF unit
-Xnc3      holdn  vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
+* n side, holdn follows ref, a copy of the p side
+xholdn_outer_n    ref            outer_on       midpoint_n  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ matched to xholdp_outer_n
+xholdn_outer_p    ref            outer_off      midpoint_n  vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ matched to xholdp_outer_p
+xholdn_tie_n      midpoint_n     tie_on         ref         vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ matched to xholdp_tie_n
+xholdn_inner_n    midpoint_n     inner_on       holdn       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ matched to xholdp_inner_n
+xholdn_inner_p    midpoint_n     inner_off      holdn       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ matched to xholdp_inner_p
+xholdn_dummy_n    holdn          inner_off      holdn       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ matched to xholdp_dummy_n
+xholdn_dummy_p    holdn          inner_on_late  holdn       vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ matched to xholdp_dummy_p
+xholdn_cap0       holdn          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
+xholdn_cap1       holdn          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
+xholdn_cap2       holdn          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
+xholdn_cap3       holdn          vss                             sky130_fd_pr__cap_mim_m3_1   w=25    l=25                                            $ matched to xholdp_cap0
 
 * Wire loads come from the extraction of layout/hold.tcl (about 0.51 pF on
-* each hold node, 6.7 fF between them, 16 fF on ctld). LVS refuses ideal
+* each hold node, 6.7 fF between them, 16 fF on outer_on). LVS refuses ideal
 * elements, so the schematic carries none.
 
 .ends hold

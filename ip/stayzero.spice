@@ -11,8 +11,8 @@ xcore inp fb out out2 vref corr1 ib1 vdd vss az_core
 xfb   out fb ref vss fbnet
 
 * nulling path
-xsel   inp fb inm short2 sense1 vdd vss insw
-xop2   inp inm out2 hold2p hold2n ib2 vdd vss op2
+xsel   inp fb inn2 short2 sense1 vdd vss insw
+xop2   inp inn2 out2 hold2p hold2n ib2 vdd vss op2
 xhold2 out2 vref null2 hold2p hold2n vdd vss hold
 
 * estimated wire loads between blocks
@@ -21,7 +21,7 @@ cw_out    out    vss 10f
 cw_fb     fb     vss 20f
 cw_out2   out2   vss 30f
 cw_vref   vref   vss 40f
-cw_inm    inm    vss 10f
+cw_inn2   inn2   vss 10f
 cw_ib1    ib1    vss 15f
 cw_ib2    ib2    vss 15f
 cw_hold2p hold2p vss 8f

@@ -238,15 +238,15 @@ def offset_at(levels, offsets, level):
 
 
 def null_levels(path):
-    """Hold level that OP2 nulls to, for each threshold shift on xm1."""
+    """Hold level that OP2 nulls to, for each threshold shift on xinp."""
     return {round(shift, 7): level for shift, level in read_points(path, "shift", 2)}
 
 
 def shift_ratio(levels, offsets, shift, level):
-    """Input offset that a threshold shift on xm1 stands for, per volt of shift."""
+    """Input offset that a threshold shift on xinp stands for, per volt of shift."""
     ratio = offset_at(levels, offsets, level) / shift
     if not 0.7 < abs(ratio) < 1.3:
-        raise BenchError(f"a threshold shift on OP2's xm1 moves its offset by {ratio:.2f} of itself")
+        raise BenchError(f"a threshold shift on OP2's xinp moves its offset by {ratio:.2f} of itself")
     return ratio
 
 
@@ -439,7 +439,7 @@ def tag(vin):
 
 
 def adjust_sweeps(folder, header, netlist, vin, vdd):
-    """Both adjust sweeps at one shunt level, and what a shift on xm1 stands for."""
+    """Both adjust sweeps at one shunt level, and what a shift on xinp stands for."""
     name = f"sweep_op1_{tag(vin)}"
     levels_up = np.round(np.arange(0.40, 0.7201, 0.02), 4)
     levels_down = np.round(np.arange(0.38, 0.0799, -0.02), 4)

@@ -35,11 +35,11 @@ KICK_AT = 2e-6
 KICK_SHORT = 0.5e-6
 KICK_STOP = KICK_AT + 3e-6
 
-# OP2's transfer loop, a divider from out2 to inm
+# OP2's transfer loop, a divider from out2 to inn2
 DIVIDER_TOP = 1e9
 DIVIDER_BOTTOM = 10e6
 
-SHIFT_OP2 = "@m.xop2.xm1.msky130_fd_pr__pfet_01v8[delvto]"
+SHIFT_OP2 = "@m.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto]"
 
 # OP1's 2 uA reference diode loads the unused sink of a bias copy
 SINK_LOAD = "sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
@@ -175,7 +175,7 @@ destroy all
 
 
 def shift_loop(shifts, body):
-    """Control lines that run body once for each threshold shift of OP2's xm1.
+    """Control lines that run body once for each threshold shift of OP2's xinp.
 
     The shift is added to the device's own delvto, which holds its corner.
     """
@@ -196,7 +196,7 @@ def null_op2(header, netlist, vin, shifts, sweep):
 
     The hold is closed, so the hold level is OP2's output. With sweep, a DC
     sweep of its input gives the input offset against the hold level. Then an
-    operating point for each threshold shift on xm1 gives that case's level.
+    operating point for each threshold shift on xinp gives that case's level.
     """
     lines = []
     if sweep:
@@ -206,8 +206,8 @@ def null_op2(header, netlist, vin, shifts, sweep):
 {FAST_DC}
 {supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
-vdiff   inp inm 0
-xop2    inp inm out2 out2 vref ib2 vdd 0 op2
+vdiff   inp inn2 0
+xop2    inp inn2 out2 out2 vref ib2 vdd 0 op2
 cw_out2 out2 0 30f
 
 .control
@@ -222,11 +222,11 @@ set wr_vecnames
 def transfer_op2(header, netlist, vin, runs):
     """OP2's transfer with its hold frozen, one DC sweep for each OP2 state.
 
-    A 1 Gohm to 10 Mohm divider from out2 to inm closes a DC loop of gain 101,
+    A 1 Gohm to 10 Mohm divider from out2 to inn2 closes a DC loop of gain 101,
     so sweeping the divider's foot walks the output across its range while
-    V(inp) - V(inm) is the input that OP2 needs there. The divider draws under
+    V(inp) - V(inn2) is the input that OP2 needs there. The divider draws under
     1 nA, against the 12 uA of OP2's output stage. Each run sets its threshold
-    shift on xm1 and the hold level that OP2 nulled to with it.
+    shift on xinp and the hold level that OP2 nulled to with it.
     """
     beta = DIVIDER_BOTTOM / (DIVIDER_TOP + DIVIDER_BOTTOM)
     low, high, step = vin - beta * 0.95 - 1e-3, vin + 1e-3, beta * 0.01
@@ -238,7 +238,7 @@ def transfer_op2(header, netlist, vin, runs):
             f"alter vadj dc = {level:.6f}",
             f"dc vbot {low:.6e} {high:.6e} {step:.6e}",
             "let vout = v(out2)",
-            "let vneed = v(inp) - v(inm)",
+            "let vneed = v(inp) - v(inn2)",
             f"wrdata transfer_{index}.dat vout vneed",
             "destroy all",
         ]
@@ -246,10 +246,10 @@ def transfer_op2(header, netlist, vin, runs):
 {FAST_DC}
 {supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
-xop2    inp inm out2 adjp vref ib2 vdd 0 op2
+xop2    inp inn2 out2 adjp vref ib2 vdd 0 op2
 vadj    adjp 0 0.4
-rtop    out2 inm {DIVIDER_TOP:.0e}
-rbottom inm bottom {DIVIDER_BOTTOM:.0e}
+rtop    out2 inn2 {DIVIDER_TOP:.0e}
+rbottom inn2 bottom {DIVIDER_BOTTOM:.0e}
 vbot    bottom 0 0
 cw_out2 out2 0 30f
 
@@ -284,8 +284,8 @@ def hold_alone(header, netlist, drives):
             f"csource{tag}  inp{tag} 0 1p",
             f"xbias{tag}    ib1{tag} ib2{tag} vref{tag} vdd 0 bias",
             f"xload{tag}    ib1{tag} ib1{tag} vdd vdd {SINK_LOAD}",
-            f"vdiff{tag}    inp{tag} inm{tag} {offset:.6e}",
-            f"xop2{tag}     inp{tag} inm{tag} out2{tag} holdp{tag} holdn{tag} ib2{tag} vdd 0 op2",
+            f"vdiff{tag}    inp{tag} inn2{tag} {offset:.6e}",
+            f"xop2{tag}     inp{tag} inn2{tag} out2{tag} holdp{tag} holdn{tag} ib2{tag} vdd 0 op2",
             f"xhold{tag}    out2{tag} vref{tag} ctl holdp{tag} holdn{tag} vdd 0 hold",
             f"cw_out2{tag}  out2{tag} 0 30f",
             f"cw_vref{tag}  vref{tag} 0 40f",
@@ -365,8 +365,8 @@ def selector_kick(header, netlist, vin, trim):
 xcore   inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb     out fb 0 0 fbnet
 cload   out 0 10p
-xsel    inp fb inm short2 sense1 vdd 0 insw
-xop2    inp inm out2 vref vref ib2 vdd 0 op2
+xsel    inp fb inn2 short2 sense1 vdd 0 insw
+xop2    inp inn2 out2 vref vref ib2 vdd 0 op2
 
 * wire loads as in the hold bench
 cw_inp  inp  0 20f
@@ -374,7 +374,7 @@ cw_out  out  0 10f
 cw_fb   fb   0 20f
 cw_out2 out2 0 30f
 cw_vref vref 0 40f
-cw_inm  inm  0 10f
+cw_inn2 inn2 0 10f
 cw_ib1  ib1  0 15f
 cw_ib2  ib2  0 15f
 
@@ -419,8 +419,8 @@ def noise_op2(header, netlist, vin):
 .options sparse
 {supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
-vnoise  inm inp dc 0 ac 1
-xop2    inp inm out2 holdp holdn ib2 vdd 0 op2
+vnoise  inn2 inp dc 0 ac 1
+xop2    inp inn2 out2 holdp holdn ib2 vdd 0 op2
 xhold   out2 vref null2 holdp holdn vdd 0 hold
 vnull2  null2_d 0 {{vdd}}
 rnull2  null2_d null2 1k

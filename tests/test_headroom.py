@@ -39,8 +39,8 @@ CELLS = ["bias", "op1", "hold", "az_core", "fbnet", "op2"]
 DEVICES = {
     "op1 adjust tail": "@m.xcore.xop1.xadjust_tail.msky130_fd_pr__pfet_01v8",
     "op1 input tail": "@m.xcore.xop1.xtail.msky130_fd_pr__pfet_01v8",
-    "op2 adjust tail": "@m.xop2.xmpa.msky130_fd_pr__pfet_01v8",
-    "op2 input tail": "@m.xop2.xmpt.msky130_fd_pr__pfet_01v8",
+    "op2 adjust tail": "@m.xop2.xadjust_tail.msky130_fd_pr__pfet_01v8",
+    "op2 input tail": "@m.xop2.xtail.msky130_fd_pr__pfet_01v8",
 }
 MARGIN = 0.05
 
