@@ -29,10 +29,10 @@ below it, and the sequencer with the load driver's handshake (``busy`` and
                                |                     hold1 (corr1): holdp <- adjin, holdn <- vref
  ref (shunt ground) -- fbnet: inn = out / 20 (19 + 1 units of res_high_po) <-----------------+
                                |
-             insw: short2 connects OP2 inm to inp, sense1 connects it to inn
+             insw: short2 connects OP2 inn2 to inp, sense1 connects it to inn
                                |
                    inp --> OP2 + +
-                   inm --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
+                  inn2 --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
  bias: constant-gm with start-up --> 2 uA sinks for OP1 and OP2, vref = 4/18 vdd
 
                     +--------------------------+

@@ -119,10 +119,10 @@ raises the gate to 0.85 V and leaves about 0.18 V on the pair.
 4.3 Start-up deadlock
 ---------------------
 
-With the cascodes in place, a start-up device that pulls vbp low left the core
-at zero current at tt and ss_cold, because the PMOS cascode gate comes from a
-sink gated by vbn, which stays at zero. The start-up current is injected from
-vbp into vbn instead.
+With the cascodes in place, a start-up device that pulls bias_p low left the
+core at zero current at tt and ss_cold, because the PMOS cascode gate comes from
+a sink gated by bias_n, which stays at zero. The start-up current is injected
+from bias_p into bias_n instead.
 
 4.4 Drift with trapezoidal integration
 --------------------------------------
@@ -153,10 +153,11 @@ millivolts of offset. The hold bench adds the shift to the device's own value.
 5.2 No parameters in .ic
 ------------------------
 
-The plan trims both holds by a DC solution. ngspice's ``.ic`` takes numbers
-only, and an open switch leaves the OP1 hold no DC path, so the hold bench
-starts in the null OP2 step (whose operating point trims OP2) and runs one real
-correct step before the measured frame.
+The hold bench of *stayzero-shunt-amp architecture*, section 5, trims both
+holds by a DC solution. ngspice's ``.ic`` takes numbers only, and an open
+switch leaves the OP1 hold no DC path, so the hold bench starts in the null OP2
+step (whose operating point trims OP2) and runs one real correct step before
+the measured frame.
 
 5.3 Latched loop in the loop benches
 ------------------------------------
@@ -225,8 +226,9 @@ three corners on the schematic and 61.7 degrees on the extracted core.
 ---------------------------------
 
 With 160 kohm of adjust degeneration the adjust range at ss_cold was about
-+-10.5 mV against the +-13 mV planned, and the hold case with OP1 and OP2
-offsets 9 mV apart left -35.4 uV there. The degeneration is now 130 kohm (adjust
++-10.5 mV against the +-13 mV of *stayzero-shunt-amp architecture*, section
+4.2, and the hold case with OP1 and OP2 offsets 9 mV apart left -35.4 uV
+there. The degeneration is now 130 kohm (adjust
 gm about 1/16 of the input pair at tt). ``tests/test_headroom.py``
 (``test_op1_adjust_range``, operating point at ss, -40 C, 1.7 V, shunt at
 35 mV) gives +15.7 and -15.7 mV of input error with holdp 0.25 V below and
@@ -260,8 +262,9 @@ to 94.9 uV and stays there: 1.3 V of output step over OP1's loop gain at 1.4 V
 out (about 82.7 dB at tt). This is OP1's gain error, which the next correct
 step takes out, and not coupling into the hold. Most of OP1's second-stage
 load is the 200 kohm divider, so more gain needs a first stage of higher gain,
-which is not built. The row is judged at ff_hot as planned, and the other
-corners are listed in ``signoff/pending``.
+which is not built. The row was then judged at ff_hot only, as
+*stayzero-shunt-amp architecture*, section 9.4, first set it, and the other
+corners were listed in ``signoff/pending``.
 
 7 Drawn core
 ============
@@ -389,11 +392,12 @@ source, so each point is the offset at the output level of the hold case.
 9.3 First-order settling
 ------------------------
 
-The plan's settling term V_start exp(-t_closed / tau) with tau = 1/(2 pi f_c)
-predicted 33 uV at ss_cold where the transistors settle within 1 uV, because
-the loops are not first order near their crossover. The settling terms now
-come from the step response of the loop gain that loop_null1 and loop_null2
-measure. The first-order figure is kept in ``model.json`` for comparison.
+The settling term V_start exp(-t_closed / tau) with tau = 1/(2 pi f_c) of
+*stayzero-shunt-amp architecture*, section 7, predicted 33 uV at ss_cold where
+the transistors settle within 1 uV, because the loops are not first order near
+their crossover. The settling terms now come from the step response of the loop
+gain that loop_null1 and loop_null2 measure. The first-order figure is kept in
+``model.json`` for comparison.
 
 9.4 Threshold shift as input offset
 -----------------------------------
@@ -421,8 +425,9 @@ injection and droop of OP1's hold are taken from the ``hold`` cell alone, not
 from the hold drawn inside az_core. OP2's finite-gain term is -11.1 uV at
 ff_hot against its 8 uV share of the residual budget, and the total stays
 within the 50 uV limit, so the project row on that term is judged at tt. The
-folded noise is 302 to 394 nV/rtHz against the 240 nV/rtHz of the plan,
-because OP2's white noise is 52 nV/rtHz.
+folded noise is 302 to 394 nV/rtHz against the 240 nV/rtHz of
+*stayzero-shunt-amp architecture*, section 4.5, because OP2's white noise is
+52 nV/rtHz.
 
 10 Start-up, falling load edge and the correct loop at 70 mV
 =============================================================

@@ -1,14 +1,15 @@
-=====================================
-stayzero design review of the plan
-=====================================
+============================================
+stayzero design review of the architecture
+============================================
 
 1 Findings
 ==========
 
-The plan was read for faults before any circuit was drawn, by working
-concrete cases through it by hand at the worst corner. The table below keeps
-each fault that was shown, its severity, the fix that the design carries, and
-the test or run that covers it. No limit of the specification was eased.
+*stayzero-shunt-amp architecture* was read for faults before any circuit was
+drawn, by working concrete cases through it by hand at the worst corner. The
+table below keeps each fault that was shown, its severity, the fix that the
+design carries, and the test or run that covers it. No limit of the
+specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -89,14 +90,14 @@ the test or run that covers it. No limit of the specification was eased.
      - The folded term is budgeted, and the model prints the amplify-phase,
        folded and total noise at every corner.
      - bench ``model`` at every corner and ``doc/error_budget.rst``: 302 to
-       394 nV/rtHz folded at 10 kHz, above the 240 nV/rtHz of the plan,
-       because OP2's white noise is 52 nV/rtHz.
+       394 nV/rtHz folded at 10 kHz, above the 240 nV/rtHz of the
+       architecture (section 4.5), because OP2's white noise is 52 nV/rtHz.
 
 2 Cases from the second reading
 ===============================
 
-Two more cases were found by reading the plan, and were run against the
-first-cut circuit.
+Two more cases were found by reading the architecture, and were run against
+the first-cut circuit.
 
 .. list-table::
    :header-rows: 1
@@ -195,11 +196,11 @@ and sf and fs at 27 C and 1.8 V.
      - met
      - ``make crossings`` (``doc/crossings.rst``)
 
-4 Review of the revised plan
-============================
+4 Review of the revised architecture
+====================================
 
-A second review of the revised plan found four faults, numbered 9 to 12 in
-that review. They are listed here as RP9 to RP12, apart from the cases of
+A second review of the revised architecture found four faults, numbered 9 to
+12 in that review. They are listed here as RP9 to RP12, apart from the cases of
 section 2.
 
 .. list-table::

@@ -23,10 +23,10 @@ The block diagram below shows the signal path (top) and the nulling path
                                |                     hold1 (corr1): holdp <- adjin, holdn <- vref
  ref (shunt ground) -- fbnet: inn = out / 20 (19 + 1 units of res_high_po) <-----------------+
                                |
-             insw: short2 connects OP2 inm to inp, sense1 connects it to inn
+             insw: short2 connects OP2 inn2 to inp, sense1 connects it to inn
                                |
                    inp --> OP2 + +
-                   inm --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
+                  inn2 --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
  bias: constant-gm with start-up --> 2 uA sinks for OP1 and OP2, vref = 4/18 vdd
  az_sequencer (SystemVerilog, 1 MHz): short2, null2, sense1, corr1, ready, busy; blank from the load driver
 ```
