@@ -52,9 +52,9 @@ xpmos_cascode      bias_n        cascode_p  core_p        vdd  sky130_fd_pr__pfe
 xpmos_diode        bias_p        bias_p     vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=4    ad=1.16    as=1.16    pd=8.58   ps=8.58   $ diode, matched to xpmos_mirror
 
 * cascode gates
-xcascode_n_source  cascode_n     bias_p     vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=4    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ 0.5 uA
+xcascode_n_source  cascode_n     bias_p     vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=4    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ 0.5 uA into the cascode_n diode
 xcascode_n_diode   cascode_n     cascode_n  vss           vss  sky130_fd_pr__nfet_01v8      w=0.5   l=8    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ narrow diode, cascode_n 0.85 V
-xcascode_p_sink    cascode_p     bias_n     vss           vss  sky130_fd_pr__nfet_01v8      w=2     l=8    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ 0.5 uA
+xcascode_p_sink    cascode_p     bias_n     vss           vss  sky130_fd_pr__nfet_01v8      w=2     l=8    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ 0.5 uA out of the cascode_p diode
 xcascode_p_diode   cascode_p     cascode_p  vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ narrow diode, cascode_p 0.85 V below vdd
 
 * start-up

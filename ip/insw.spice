@@ -9,11 +9,11 @@
 xshort2_restore_n  short2_bar      short2          vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ minimum inverter, restores the slow control edge
 xshort2_restore_p  short2_bar      short2          vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width for equal edges
 xshort2_on_n       short2_on       short2_bar      vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ NMOS gate, high while closed
-xshort2_on_p       short2_on       short2_bar      vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
+xshort2_on_p       short2_on       short2_bar      vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ as xshort2_restore_p
 xshort2_off_n      short2_off      short2_on       vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ PMOS gate and NMOS dummy, low while closed
-xshort2_off_p      short2_off      short2_on       vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
+xshort2_off_p      short2_off      short2_on       vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ as xshort2_restore_p
 xshort2_on_late_n  short2_on_late  short2_off      vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ PMOS dummy, one inverter after short2_off
-xshort2_on_late_p  short2_on_late  short2_off      vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ twice the NMOS width
+xshort2_on_late_p  short2_on_late  short2_off      vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ as xshort2_restore_p
 
 * sense1 phases, as short2
 xsense1_restore_n  sense1_bar      sense1          vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ matched to xshort2_restore_n
