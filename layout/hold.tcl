@@ -26,34 +26,35 @@ namespace eval hold {
     variable rail_y       9.4
 
     # Channel tracks on m3 along the axis, bottom to top
-    variable track_nets {ctl ctlb ctlbuf dly1 ctld2 nands nors nandx
-                         ctld ctldb tie sn sp dp}
+    variable track_nets {ctl ctl_bar buffered buffered_bar outer_on_late
+                         nand_stack nor_stack nand_out outer_on outer_off
+                         tie_on inner_on inner_off inner_on_late}
     variable track_pitch  0.8
 
-    # Switch columns: nfet, pfet, left and right nets, nfet and pfet gates
+    # Switch columns: role, nfet, pfet, left and right nets, nfet and pfet gates
     variable switches {
-        d {nfet_01v8_lvt 0.42} {pfet_01v8 0.42} hold hold sp   dp
-        i {nfet_01v8_lvt 0.84} {pfet_01v8 0.84} hold mid  sn   sp
-        t {nfet_01v8     0.42} {}               mid  ref  tie  {}
-        o {nfet_01v8_lvt 0.84} {pfet_01v8 0.84} mid  in   ctld ctldb
+        dummy {nfet_01v8_lvt 0.42} {pfet_01v8 0.42} hold hold inner_off inner_on_late
+        inner {nfet_01v8_lvt 0.84} {pfet_01v8 0.84} hold mid  inner_on  inner_off
+        tie   {nfet_01v8     0.42} {}               mid  ref  tie_on    {}
+        outer {nfet_01v8_lvt 0.84} {pfet_01v8 0.84} mid  in   outer_on  outer_off
     }
 
     # Logic columns from the switches outwards: name, pfet {type w l left
     # right}, nfet {type w l left right}, gate
     variable logic {
-        dp    {pfet_01v8 0.84 0.15 vdd dp}     {nfet_01v8 0.42 0.15 vss dp}     sp
-        sp    {pfet_01v8 0.84 0.15 vdd sp}     {nfet_01v8 0.42 0.15 vss sp}     sn
-        sn    {pfet_01v8 0.84 0.15 vdd sn}     {nfet_01v8 0.42 0.15 vss sn}     nandx
-        nandb {pfet_01v8 0.84 0.15 vdd nandx}  {nfet_01v8 0.84 0.15 nands vss}  ctld
-        nanda {pfet_01v8 0.84 0.15 vdd nandx}  {nfet_01v8 0.84 0.15 nands nandx} ctlbuf
-        norb  {pfet_01v8 1.68 0.15 nors tie}   {nfet_01v8 0.42 0.15 vss tie}    ctld2
-        nora  {pfet_01v8 1.68 0.15 vdd nors}   {nfet_01v8 0.42 0.15 tie vss}    ctlbuf
-        dly4  {pfet_01v8 0.84 2 vdd ctld2}     {nfet_01v8 0.42 2 vss ctld2}     ctldb
-        dly3  {pfet_01v8 0.84 2 vdd ctldb}     {nfet_01v8 0.42 2 vss ctldb}     ctld
-        dly2  {pfet_01v8 0.84 2 vdd ctld}      {nfet_01v8 0.42 2 vss ctld}      dly1
-        dly1  {pfet_01v8 0.84 2 vdd dly1}      {nfet_01v8 0.42 2 vss dly1}      ctlbuf
-        buf   {pfet_01v8 0.84 0.15 vdd ctlbuf} {nfet_01v8 0.42 0.15 vss ctlbuf} ctlb
-        ctl   {pfet_01v8 0.84 0.15 vdd ctlb}   {nfet_01v8 0.42 0.15 vss ctlb}   ctl
+        inner_on_late  {pfet_01v8 0.84 0.15 vdd inner_on_late}  {nfet_01v8 0.42 0.15 vss inner_on_late}    inner_off
+        inner_off      {pfet_01v8 0.84 0.15 vdd inner_off}      {nfet_01v8 0.42 0.15 vss inner_off}        inner_on
+        inner_on       {pfet_01v8 0.84 0.15 vdd inner_on}       {nfet_01v8 0.42 0.15 vss inner_on}         nand_out
+        nand_outer     {pfet_01v8 0.84 0.15 vdd nand_out}       {nfet_01v8 0.84 0.15 nand_stack vss}       outer_on
+        nand_buffered  {pfet_01v8 0.84 0.15 vdd nand_out}       {nfet_01v8 0.84 0.15 nand_stack nand_out}  buffered
+        nor_late       {pfet_01v8 1.68 0.15 nor_stack tie_on}   {nfet_01v8 0.42 0.15 vss tie_on}           outer_on_late
+        nor_buffered   {pfet_01v8 1.68 0.15 vdd nor_stack}      {nfet_01v8 0.42 0.15 tie_on vss}           buffered
+        delay4         {pfet_01v8 0.84 2 vdd outer_on_late}     {nfet_01v8 0.42 2 vss outer_on_late}       outer_off
+        delay3         {pfet_01v8 0.84 2 vdd outer_off}         {nfet_01v8 0.42 2 vss outer_off}           outer_on
+        delay2         {pfet_01v8 0.84 2 vdd outer_on}          {nfet_01v8 0.42 2 vss outer_on}            buffered_bar
+        delay1         {pfet_01v8 0.84 2 vdd buffered_bar}      {nfet_01v8 0.42 2 vss buffered_bar}        buffered
+        buffer         {pfet_01v8 0.84 0.15 vdd buffered}       {nfet_01v8 0.42 0.15 vss buffered}         ctl_bar
+        restore        {pfet_01v8 0.84 0.15 vdd ctl_bar}        {nfet_01v8 0.42 0.15 vss ctl_bar}          ctl
     }
 
     variable reach {}
@@ -195,7 +196,7 @@ proc hold::capacitors {} {
     set count(n) 0
     foreach side $cap_pattern {
         set x [expr {$cap_pitch * ($index + 0.5)}]
-        device x${side}c$count($side) cap_mim_m3_1 $x 0 w 25 l 25
+        device xhold${side}_cap$count($side) cap_mim_m3_1 $x 0 w 25 l 25
         set sign [expr {$side eq "p" ? 1 : -1}]
         set plate [expr {$x - 0.73}]
         rect m4 [expr {$plate - 3}] [expr {$sign * 12.2}] [expr {$plate + 3}] [expr {$sign * $bus_y}]
@@ -229,18 +230,18 @@ proc hold::switch_side {sign} {
     variable pin_y
     variable strap_offset
 
-    set prefix [expr {$sign > 0 ? "p" : "n"}]
+    set prefix [expr {$sign > 0 ? "xholdp" : "xholdn"}]
     set input [expr {$sign > 0 ? "in" : "ref"}]
     set yn [expr {$sign * $near_y}]
     set yp [expr {$sign * $far_y}]
     set k 0
     set rings {}
-    foreach {letter nfet pfet left right ngate pgate} $switches {
+    foreach {role nfet pfet left right ngate pgate} $switches {
         set x [expr {$switch_x + $k * $switch_pitch}]
 
         # devices
         lassign $nfet type w
-        mos ${prefix}${letter}_n $type $x $yn [expr {-$sign}] $w 0.15
+        mos ${prefix}_${role}_n $type $x $yn [expr {-$sign}] $w 0.15
         if {$sign > 0} {
             set ny [expr {$yn - [pad_y $type $w]}]
             rect m1 [expr {$x - 0.145}] $ny [expr {$x + 0.145}] [expr {-$ny}]
@@ -249,7 +250,7 @@ proc hold::switch_side {sign} {
         }
         if {$pfet ne ""} {
             lassign $pfet ptype pw
-            mos ${prefix}${letter}_p $ptype $x $yp [expr {-$sign}] $pw 0.15
+            mos ${prefix}_${role}_p $ptype $x $yp [expr {-$sign}] $pw 0.15
             set py [expr {$yp - $sign * [pad_y $ptype $pw]}]
             set gx [expr {$x + $switch_pitch / 2.0}]
             rect m1 [expr {$x - 0.145}] $py [expr {$x + 0.145}] [expr {$sign * $jog_y}]
@@ -328,8 +329,8 @@ proc hold::logic_columns {x0} {
         if {$first eq ""} {set first [expr {$x - $half}]}
         set yp [expr {$rail_y - [ring_y $pw]}]
         set yn [expr {[ring_y $nw] - $rail_y}]
-        mos ${name}_p $ptype $x $yp -1 $pw $pl
-        mos ${name}_n $ntype $x $yn 1 $nw $nl
+        mos x${name}_p $ptype $x $yp -1 $pw $pl
+        mos x${name}_n $ntype $x $yn 1 $nw $nl
 
         # gate
         rect m1 [expr {$x - 0.145}] [expr {$yp - [pad_y $ptype $pw]}] \
