@@ -11,11 +11,15 @@ module az_sequencer (
     output logic sense1,
     output logic corr1,
     output logic ready,
-    output logic busy
+    output logic busy,
+    output logic stale
 );
 
   // Switch order in the closed vectors: short2, null2, sense1, corr1
   localparam int Switches = 4;
+
+  // A correction older than this many clocks is stale
+  localparam int StaleClocks = 64;
 
   logic [1:0]          reset_sync;
   logic                core_rst_n;
@@ -24,9 +28,14 @@ module az_sequencer (
   logic                started;
   logic [4:0]          count;
   logic [4:0]          count_next;
+  logic                waiting;
+  logic                waiting_next;
+  logic                resume;
+  logic                resume_next;
   logic [1:0]          frames_done;
-  logic                skip;
-  logic                skip_next;
+  logic                corrected;
+  logic [6:0]          age;
+  logic [6:0]          age_next;
   logic [Switches-1:0] closed_next;
   logic [Switches-1:0] closed_rise;
   logic [Switches-1:0] closed_fall;
@@ -56,7 +65,7 @@ module az_sequencer (
   // Frame counter
   //----------------------------------------------------------------------------
   // Edge timing, with t0 the first rising clock edge after rst_n rises and
-  // times in clock periods (us at 1 MHz):
+  // times in clock periods (us at 1 MHz), for frames that run through:
   //
   //   edge                      time                     action
   //   rising                    t0                       reset stage 1 set
@@ -78,23 +87,52 @@ module az_sequencer (
   //
   // Blank window: the rising edges that start counts 12 to 19, eight in all,
   // each see blank_synced, which blank set at the rising edge two clocks
-  // earlier (counts 10 to 17). If any of the eight sees it high, corr1 stays
-  // open through step 5 of that frame. The edge that starts count 19 is the
-  // last one and still counts, because corr1 would close on the falling edge
-  // after it.
+  // earlier (counts 10 to 17). The first of them that sees it high abandons
+  // the frame instead of starting its count. corr1 never closes in that
+  // frame, and the edge opens sense1 if it is closed. The edge that starts
+  // count 19 is the last one and still counts, because corr1 would close on
+  // the falling edge after it.
+  //
+  // Waiting: only short2 is closed, as in the repeat step, so OP2's inverting
+  // input never floats, and busy is low. The first edge that sees
+  // blank_synced low sets resume, and the edge after it starts count 0 of a
+  // new frame, so that OP2 is nulled again before the correct step. A frame
+  // is complete when it reaches count 31.
 
-  assign count_next = started ? count + 5'd1 : 5'd0;
+  always_comb begin
+    count_next   = count;
+    waiting_next = waiting;
+    resume_next  = 1'b0;
+    if (!started) begin
+      count_next = 5'd0;
+    end else if (waiting) begin
+      if (resume) begin
+        waiting_next = 1'b0;
+        count_next   = 5'd0;
+      end else begin
+        resume_next = !blank_synced;
+      end
+    end else begin
+      count_next = count + 5'd1;
+      if (blank_synced && count_next >= 5'd12 && count_next <= 5'd19)
+        waiting_next = 1'b1;
+    end
+  end
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       started     <= 1'b0;
       count       <= 5'd0;
+      waiting     <= 1'b0;
+      resume      <= 1'b0;
       frames_done <= 2'd0;
       ready       <= 1'b0;
     end else begin
       started <= 1'b1;
       count   <= count_next;
-      if (started && count == 5'd31) begin
+      waiting <= waiting_next;
+      resume  <= resume_next;
+      if (started && !waiting && count == 5'd31) begin
         if (frames_done == 2'd2) ready <= 1'b1;
         if (frames_done != 2'd3) frames_done <= frames_done + 2'd1;
       end
@@ -102,20 +140,28 @@ module az_sequencer (
   end
 
   //----------------------------------------------------------------------------
-  // Correction skip
+  // Age of the correction
   //----------------------------------------------------------------------------
+  // A correction is complete when corr1 opens at count 24. The age saturates
+  // one past StaleClocks. Reset sets stale, because the holds carry no
+  // correction of this run until the first frame's correct step.
+
+  assign corrected = started && !waiting && count == 5'd23;
 
   always_comb begin
-    skip_next = skip;
-    if (count_next == 5'd12)
-      skip_next = blank_synced;
-    else if (count_next > 5'd12 && count_next <= 5'd19)
-      skip_next = skip | blank_synced;
+    if (corrected)                           age_next = 7'd0;
+    else if (age > 7'(StaleClocks))          age_next = age;
+    else                                     age_next = age + 7'd1;
   end
 
   always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) skip <= 1'b0;
-    else             skip <= skip_next;
+    if (!core_rst_n) begin
+      age   <= 7'(StaleClocks + 1);
+      stale <= 1'b1;
+    end else begin
+      age   <= age_next;
+      stale <= age_next > 7'(StaleClocks);
+    end
   end
 
   //----------------------------------------------------------------------------
@@ -123,19 +169,19 @@ module az_sequencer (
   //----------------------------------------------------------------------------
 
   always_comb begin
-    if (count_next < 5'd5)       closed_next = 4'b0001;  // short OP2
+    if (waiting_next)            closed_next = 4'b0001;  // wait, OP2 shorted
+    else if (count_next < 5'd5)  closed_next = 4'b0001;  // short OP2
     else if (count_next < 5'd10) closed_next = 4'b0011;  // null OP2
     else if (count_next < 5'd14) closed_next = 4'b0001;  // store
     else if (count_next < 5'd19) closed_next = 4'b0100;  // sense OP1
     else if (count_next < 5'd24) closed_next = 4'b1100;  // correct OP1
     else if (count_next < 5'd28) closed_next = 4'b0100;  // store
     else                         closed_next = 4'b0001;  // repeat
-    if (skip_next) closed_next[3] = 1'b0;
   end
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) busy <= 1'b0;
-    else             busy <= count_next >= 5'd14 && count_next < 5'd24;
+    else             busy <= !waiting_next && count_next >= 5'd14 && count_next < 5'd24;
   end
 
   //----------------------------------------------------------------------------

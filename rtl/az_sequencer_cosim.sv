@@ -3,10 +3,11 @@
 //------------------------------------------------------------------------------
 
 // d_cosim takes one input and one output vector, most significant bit first:
-// the bench lists [blank rst_n clk] and [busy ready corr1 sense1 null2 short2].
+// the bench lists [blank rst_n clk] and [stale busy ready corr1 sense1 null2
+// short2].
 module az_sequencer_cosim (
     input  logic [2:0] din,
-    output logic [5:0] dout
+    output logic [6:0] dout
 );
 
   az_sequencer sequencer (
@@ -18,7 +19,8 @@ module az_sequencer_cosim (
       .sense1(dout[2]),
       .corr1 (dout[3]),
       .ready (dout[4]),
-      .busy  (dout[5])
+      .busy  (dout[5]),
+      .stale (dout[6])
   );
 
 endmodule

@@ -11,6 +11,7 @@
   logic corr1;
   logic ready;
   logic busy;
+  logic stale;
 
   az_sequencer dut (
       .clk   (clk),
@@ -21,7 +22,8 @@
       .sense1(sense1),
       .corr1 (corr1),
       .ready (ready),
-      .busy  (busy)
+      .busy  (busy),
+      .stale (stale)
   );
 
   initial clk = 1'b0;

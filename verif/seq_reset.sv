@@ -9,7 +9,8 @@ module seq_reset;
   localparam int Half        = Period / 2;
   localparam int HeldClocks  = 6;
   localparam int AfterClocks = 140;
-  localparam int MinChecks   = 2 * (HeldClocks + AfterClocks);
+  localparam int BlankClocks = 80;
+  localparam int MinChecks   = 2 * (HeldClocks + AfterClocks + BlankClocks);
 
   // Every register of the sequencer starts at x, and so do rst_n and blank.
   `include "seq_dut.svh"
@@ -23,14 +24,14 @@ module seq_reset;
   logic checking;
 
   task automatic check(input string where);
-    logic [5:0] outputs;
-    outputs = {busy, ready, corr1, sense1, null2, short2};
+    logic [6:0] outputs;
+    outputs = {stale, busy, ready, corr1, sense1, null2, short2};
     checks += 1;
-    for (int bit_index = 0; bit_index < 6; bit_index++) begin
+    for (int bit_index = 0; bit_index < 7; bit_index++) begin
       if ($isunknown(outputs[bit_index])) begin
         unknown += 1;
         if (unknown <= 20)
-          $display("unknown at %0t ns, %s: {busy ready corr1 sense1 null2 short2} %b",
+          $display("unknown at %0t ns, %s: {stale busy ready corr1 sense1 null2 short2} %b",
                    $time, where, outputs);
       end
     end
@@ -62,12 +63,12 @@ module seq_reset;
     blank = 1'b0;
     #(AfterClocks * Period / 2);
     blank = 1'b1;
-    #(7 * Period);
+    #(BlankClocks * Period);
     blank = 1'b0;
     #(AfterClocks * Period / 2);
 
     checking = 1'b0;
-    $display("seq_reset: %0d checks of six outputs", checks);
+    $display("seq_reset: %0d checks of seven outputs", checks);
     if (checks < MinChecks) $fatal(1, "seq_reset: too few checks");
     $display("unknown_outputs = %0d", unknown);
     $finish;
