@@ -1,9 +1,10 @@
 * sequencer.inc  sequencer in d_cosim driving stayzero's switch controls
 
-* 1 MHz clock with rising edges on the half microsecond, reset released at
-* 2 us, so counting starts at 4.5 us
-vclk   clk     0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-vrstn  rst_n   0 pwl(0 0 2u 0 2.001u {vdd})
+* 1 MHz clock with rising edges on the half period, reset released at
+* reset_release, so counting starts at first_count
+.include frame.inc
+vclk   clk     0 pulse(0 {vdd} {clock_period / 2} 1n 1n {clock_period / 2 - 1n} {clock_period})
+vrstn  rst_n   0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
 
 * blank from the deck's source blank_s, through the load driver's 1 kohm
 rblank blank_s blank 1k

@@ -399,98 +399,264 @@ def test_system_bench_with_four_correct_steps_fails(tmp_path):
         measure.bench_system(tmp_path)
 
 
-def load_edge_run(tmp_path, errors, skipped_frame=None, start=(4, 13.9), ramp=10e-6, window=None,
-                  levels=(0.005, 0.07)):
-    """A whole-circuit run with a load edge and a given error in each frame.
+def sequencer_controls(time, blank_rise=None, blank_fall=None, keep_all=False, vdd=1.8):
+    """corr1, null2, busy and stale of the sequencer, clock by clock.
 
-    errors maps a frame to the error held after its count 24; the error of
-    the frame before applies elsewhere.
+    Count 0 of frame 1 starts at FRAME_START. Raw blank passes two stages, a
+    frame that sees it at counts 12 to 19 waits, and count 0 follows two
+    edges after the second stage falls. keep_all lets every frame run through.
     """
-    time = np.linspace(0, count_time(8, 22), 240001)
-    closes = [count_time(frame, 19.5) for frame in range(1, 9) if frame != skipped_frame]
-    corr1 = corr1_pulses(time, closes)
-    busy = corr1_pulses(time, [count_time(frame, 14) for frame in range(1, 9)], width=10e-6)
-    verr = np.zeros_like(time)
-    for frame, error in sorted(errors.items()):
-        verr = np.where(time >= count_time(frame, 24), error, verr)
+    edges = FRAME_START + 1e-6 * np.arange(int((time[-1] - FRAME_START) / 1e-6) + 1)
+
+    def blank_at(t):
+        return blank_rise is not None and blank_rise <= t < (blank_fall if blank_fall is not None else math.inf)
+
+    count, waiting, resume, age = 0, False, False, 65
+    stages = [False, False]
+    states = []
+    for index, edge in enumerate(edges):
+        if index > 0:
+            synced = stages[1]
+            corrected = not waiting and count == 23
+            if waiting:
+                if resume:
+                    waiting, count = False, 0
+                resume = waiting and not synced
+            else:
+                count = (count + 1) % 32
+                if synced and 12 <= count <= 19 and not keep_all:
+                    waiting = True
+            age = 0 if corrected else min(age + 1, 65)
+        stages = [blank_at(edge), stages[0]]
+        states.append((edge, count, waiting, age > 64))
+
+    # a switch opens at the rising edge and closes half a clock later
+    def control(closed_counts, delay):
+        levels = np.zeros_like(time)
+        before = False
+        for edge, count, waiting, _ in states:
+            now = not waiting and closed_counts[0] <= count < closed_counts[1]
+            if now and before:
+                levels[(time >= edge) & (time < edge + delay)] = vdd
+            if now:
+                levels[(time >= edge + delay) & (time < edge + 1e-6)] = vdd
+            before = now
+        return levels
+
+    corr1 = control((19, 24), 0.5e-6)
+    null2 = control((5, 10), 0.5e-6)
+    busy = control((14, 24), 0.0)
+    stale = np.zeros_like(time)
+    for edge, _, _, late in states:
+        stale[(time >= edge) & (time < edge + 1e-6)] = vdd if late else 0.0
+    stale[time < edges[0]] = vdd
+    return corr1, null2, busy, stale
+
+
+def load_edge_run(tmp_path, errors, start=(4, 13.9), ramp=10e-6, window=None, levels=(0.005, 0.07),
+                  blank=True, settle=3e-6, keep_all=False, stop=None):
+    """A whole-circuit run with a load edge and blank from its start to settle after its end.
+
+    errors maps the number of a correct step (from 1) to the error held from
+    corr1 opening on.
+    """
+    stop = stop or count_time(8, 22)
+    time = np.linspace(0, stop, int(round(stop / 5e-9)) + 1)
     edge_start = count_time(*start)
+    edge_end = edge_start + ramp
+    blank_rise, blank_fall = (edge_start, edge_end + settle) if blank else (None, None)
+    corr1, null2, busy, stale = sequencer_controls(time, blank_rise, blank_fall, keep_all)
+    vblank = np.where((time >= edge_start) & (time < edge_end + settle), 1.8, 0.0) if blank else 0 * time
+
+    # error stepped at each corr1 opening, and large over the edge
+    _, openings = measure.control_edges(time, corr1)
+    verr = np.zeros_like(time)
+    for number, opening in enumerate(openings, start=1):
+        if number in errors:
+            verr = np.where(time >= opening, errors[number], verr)
     shunt = levels[0] + (levels[1] - levels[0]) * np.clip((time - edge_start) / ramp, 0, 1)
-    # the ramp itself leaves a large error until it ends
-    verr = np.where((time > edge_start) & (time < edge_start + ramp + 1e-6), -3e-3, verr)
-    write_table(tmp_path / "load_edge.dat", ["time", "verr", "vshunt", "corr1", "busy"],
-                [time, verr, shunt, corr1, busy])
-    settings = {"period": 1e-6, "settle": 3e-6, "rest": 1, "skip": 0, "intervals": 2}
+    verr = np.where((time > edge_start) & (time < edge_end + 1e-6) & (levels[0] != levels[1]), -3e-3, verr)
+
+    write_table(tmp_path / "load_edge.dat", ["time", "verr", "vshunt", "corr1", "null2", "busy", "stale", "vblank"],
+                [time, verr, shunt, corr1, null2, busy, stale, vblank])
+    settings = {"period": 1e-6, "settle": settle, "rest": 1, "skip": 0, "intervals": 2, "vdd": 1.8}
     settings.update(window or {"lead_busy": 0.1e-6})
     write_window(tmp_path / "window.txt", settings)
     return measure.bench_load_edge(tmp_path)
 
 
 def test_load_edge_announced(tmp_path):
-    figures = load_edge_run(tmp_path, {3: 4e-6, 5: -12e-6, 6: 7e-6, 7: 30e-6}, skipped_frame=4)
+    figures = load_edge_run(tmp_path, {3: 4e-6, 4: -12e-6, 5: 7e-6, 6: 30e-6})
     assert figures["offset_uv"] == pytest.approx(-12, abs=0.1)
     assert figures["corr1_skipped"] == 1
     assert figures["edge_us"] == pytest.approx(10, rel=0.01)
 
 
+def test_load_edge_restart_follows_blank(tmp_path):
+    # blank falls at count 26.9 of frame 4 and the frame restarts at count 30
+    figures = load_edge_run(tmp_path, {3: 4e-6, 4: -12e-6, 5: 7e-6})
+    assert figures["restart_us"] == pytest.approx(30 + 19.5 - 26.9, abs=0.01)
+    assert figures["stale_after"] == 0
+    assert "stale_held" not in figures
+
+
 def test_load_edge_rest_of_interval_counts(tmp_path):
-    figures = load_edge_run(tmp_path, {3: 44e-6, 5: -12e-6, 6: 7e-6}, skipped_frame=4)
+    figures = load_edge_run(tmp_path, {3: 44e-6, 4: -12e-6, 5: 7e-6})
     assert figures["offset_uv"] == pytest.approx(44, abs=0.1)
 
 
 def test_load_edge_unannounced_keeps_stored_error(tmp_path):
     # corr1 of frame 4 stores the ramp's lag, and frame 5 corrects it
-    figures = load_edge_run(tmp_path, {3: 4e-6, 4: -800e-6, 5: 9e-6, 6: 7e-6, 7: 30e-6})
+    figures = load_edge_run(tmp_path, {3: 4e-6, 4: -800e-6, 5: 9e-6, 6: 7e-6, 7: 30e-6}, blank=False)
     assert figures["offset_uv"] == pytest.approx(-800, abs=1)
     assert figures["corr1_skipped"] == 0
+    assert "restart_us" not in figures
 
 
 def test_load_edge_recovery_takes_next_interval_only(tmp_path):
     window = {"lead_corr1": 0.5e-6, "rest": 0, "skip": 1, "intervals": 1}
     figures = load_edge_run(tmp_path, {3: 4e-6, 4: -18e-3, 5: 21e-6, 6: 35e-6},
-                            start=(4, 23.5), ramp=1e-9, window=window)
+                            start=(4, 23.5), ramp=1e-9, window=window, blank=False)
     assert figures["offset_uv"] == pytest.approx(21, abs=0.1)
 
 
 def test_load_edge_falling(tmp_path):
-    figures = load_edge_run(tmp_path, {3: -9e-6, 5: 14e-6, 6: -41e-6, 7: 90e-6}, skipped_frame=4,
-                            levels=(0.07, 0.005))
+    figures = load_edge_run(tmp_path, {3: -9e-6, 4: 14e-6, 5: -41e-6, 6: 90e-6}, levels=(0.07, 0.005))
     assert figures["offset_uv"] == pytest.approx(-41, abs=0.1)
     assert figures["corr1_skipped"] == 1
     assert figures["edge_us"] == pytest.approx(10, rel=0.01)
 
 
 def test_load_edge_falling_rest_of_interval_counts(tmp_path):
-    figures = load_edge_run(tmp_path, {3: -130e-6, 5: 14e-6, 6: -41e-6}, skipped_frame=4,
-                            levels=(0.07, 0.005))
+    figures = load_edge_run(tmp_path, {3: -130e-6, 4: 14e-6, 5: -41e-6}, levels=(0.07, 0.005))
     assert figures["offset_uv"] == pytest.approx(-130, abs=0.1)
 
 
 def test_load_edge_falling_step(tmp_path):
-    figures = load_edge_run(tmp_path, {3: 6e-6, 5: -2e-6, 6: 3e-6}, skipped_frame=4, ramp=1e-9,
-                            levels=(0.07, 0.005))
+    figures = load_edge_run(tmp_path, {3: 6e-6, 4: -2e-6, 5: 3e-6}, ramp=20e-9, levels=(0.07, 0.005))
     assert figures["offset_uv"] == pytest.approx(6, abs=0.1)
-    assert figures["edge_us"] == pytest.approx(0.001, rel=0.05)
+    assert figures["edge_us"] == pytest.approx(0.02, rel=0.05)
 
 
 def test_load_edge_falling_out_of_place_fails(tmp_path):
     with pytest.raises(MeasureError):
-        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, start=(4, 12.9), levels=(0.07, 0.005))
+        load_edge_run(tmp_path, {3: 4e-6}, start=(4, 12.9), levels=(0.07, 0.005))
 
 
-@pytest.mark.parametrize("levels", [(0.07, 0.07), (0.005, 0.0055)])
-def test_load_edge_without_edge_fails(tmp_path, levels):
+def test_load_edge_shunt_that_comes_back_fails(tmp_path):
+    load_edge_run(tmp_path, {3: 4e-6, 4: -12e-6, 5: 7e-6}, levels=(0.005, 0.005))
+    data = measure.read_table(tmp_path / "load_edge.dat")
+    pulse = (data["time"] > count_time(5, 2)) & (data["time"] < count_time(5, 4))
+    data["vshunt"] = np.where(pulse, 0.07, data["vshunt"])
+    names = ["time", "verr", "vshunt", "corr1", "null2", "busy", "stale", "vblank"]
+    write_table(tmp_path / "load_edge.dat", names, [data[name] for name in names])
     with pytest.raises(MeasureError):
-        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, levels=levels)
+        measure.bench_load_edge(tmp_path)
+
+
+def test_load_edge_without_edge_or_blank_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        load_edge_run(tmp_path, {3: 4e-6}, levels=(0.07, 0.07), blank=False)
 
 
 def test_load_edge_out_of_place_fails(tmp_path):
     with pytest.raises(MeasureError):
-        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, start=(4, 12.9))
+        load_edge_run(tmp_path, {3: 4e-6}, start=(4, 12.9))
 
 
 def test_load_edge_past_the_run_fails(tmp_path):
     with pytest.raises(MeasureError):
-        load_edge_run(tmp_path, {3: 4e-6}, skipped_frame=4, start=(7, 13.9))
+        load_edge_run(tmp_path, {3: 4e-6}, start=(7, 13.9))
+
+
+def test_load_edge_without_vdd_fails(tmp_path):
+    load_edge_run(tmp_path, {3: 4e-6, 4: -12e-6, 5: 7e-6})
+    window = measure.read_window(tmp_path / "window.txt")
+    del window["vdd"]
+    write_window(tmp_path / "window.txt", window)
+    with pytest.raises(MeasureError):
+        measure.bench_load_edge(tmp_path)
+
+
+def test_load_edge_without_stale_column_fails(tmp_path):
+    load_edge_run(tmp_path, {3: 4e-6, 4: -12e-6, 5: 7e-6})
+    data = measure.read_table(tmp_path / "load_edge.dat")
+    names = ["time", "verr", "vshunt", "corr1", "null2", "busy", "vblank"]
+    write_table(tmp_path / "load_edge.dat", names, [data[name] for name in names])
+    with pytest.raises(MeasureError):
+        measure.bench_load_edge(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Blank held over many frames
+# -----------------------------------------------------------------------------
+
+HELD = 317e-6
+
+
+def held_run(tmp_path, errors, keep_all=False, **options):
+    window = {"lead_busy": 0.5e-6, "rest": 0, "intervals": 1}
+    return load_edge_run(tmp_path, errors, start=(4, 13.5), ramp=HELD, levels=(0.005, 0.005),
+                         window=window, keep_all=keep_all, stop=count_time(18, 0), **options)
+
+
+def test_blank_held_figures(tmp_path):
+    # blank falls at count 13.5 of frame 14, seen low at count 16, count 0 at 17
+    figures = held_run(tmp_path, {3: 6e-6, 4: -23e-6, 5: 2e-6})
+    assert figures["corr1_skipped"] == 1
+    assert figures["stale_held"] == 1
+    assert figures["held_offset_uv"] == pytest.approx(6, abs=0.1)
+    assert figures["restart_us"] == pytest.approx(17 + 19.5 - 13.5, abs=0.01)
+    assert figures["stale_after"] == 0
+    assert figures["offset_uv"] == pytest.approx(-23, abs=0.1)
+    assert figures["edge_us"] == 0
+
+
+def test_blank_held_offset_takes_the_last_frame(tmp_path):
+    figures = held_run(tmp_path, {3: 6e-6, 4: -23e-6, 5: 2e-6})
+    data = measure.read_table(tmp_path / "load_edge.dat")
+    time = data["time"]
+    fall = count_time(14, 13.5)
+    # the error drifts up over the held frames, so the last frame is worst
+    drift = np.where((time > count_time(4, 24)) & (time < fall), 40e-6 * (time - count_time(4, 24)) / HELD, 0)
+    data["verr"] = data["verr"] + drift
+    names = ["time", "verr", "vshunt", "corr1", "null2", "busy", "stale", "vblank"]
+    write_table(tmp_path / "load_edge.dat", names, [data[name] for name in names])
+    figures = measure.bench_load_edge(tmp_path)
+    assert 6 + 35 < figures["held_offset_uv"] < 6 + 40
+
+
+def test_blank_held_with_stale_low_is_seen(tmp_path):
+    held_run(tmp_path, {3: 6e-6, 4: -23e-6})
+    data = measure.read_table(tmp_path / "load_edge.dat")
+    data["stale"] = np.where(data["time"] > count_time(12, 0), 0.0, data["stale"])
+    names = ["time", "verr", "vshunt", "corr1", "null2", "busy", "stale", "vblank"]
+    write_table(tmp_path / "load_edge.dat", names, [data[name] for name in names])
+    figures = measure.bench_load_edge(tmp_path)
+    assert figures["stale_held"] == 0
+
+
+def test_blank_held_run_through_is_seen(tmp_path):
+    # every frame runs through blank, so no correct step is withheld
+    figures = held_run(tmp_path, {3: 6e-6}, keep_all=True)
+    assert figures["corr1_skipped"] == 0
+    assert figures["restart_us"] < 19.5
+
+
+def test_withheld_frames_counts_only_frames_without_correct_step():
+    period = 1e-6
+    starts = [5.5e-6, 37.5e-6, 69.5e-6, 101.5e-6]
+    closed = [19.5e-6, 69.5e-6 + 14e-6]
+    assert measure.withheld_frames(starts, closed, 200e-6, period) == 2
+    assert measure.withheld_frames(starts, closed, 60e-6, period) == 1
+    assert measure.withheld_frames(list(reversed(starts)), list(reversed(closed)), 200e-6, period) == 2
+
+
+def test_logic_level_needs_a_supply():
+    time = np.linspace(0, 1e-6, 11)
+    assert list(measure.logic_level(time, np.array([0.0, 1.0, 0.8]), 1.8)) == [0.0, 1.0, 0.0]
+    with pytest.raises(MeasureError):
+        measure.logic_level(time, time, 0.0)
 
 
 def test_ready_that_never_rises_fails():

@@ -16,9 +16,18 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import frame  # noqa: E402
+
 
 class MeasureError(Exception):
     pass
+
+
+try:
+    FRAME = frame.read_frame()
+except frame.FrameError as error:
+    raise SystemExit(f"measure.py: {error}") from None
 
 
 # -----------------------------------------------------------------------------
@@ -419,17 +428,45 @@ def bench_system(folder):
 PLACEMENT_TOLERANCE = 0.05
 
 
+def logic_level(time, value, vdd):
+    """A control as 0 and 1 at half the supply."""
+    if not vdd > 0:
+        raise MeasureError("no supply for the logic level")
+    return (np.asarray(value) > 0.5 * vdd).astype(float)
+
+
+def withheld_frames(starts, closed, stop, period):
+    """Frames started before stop whose correct step never closed corr1.
+
+    A frame starts as null2 closes, at half a clock past its count, and corr1
+    closes the same number of clocks later as the counts of the two steps
+    differ, unless the frame was withheld.
+    """
+    delay = (FRAME["count_correct1"] - FRAME["count_null2"]) * period
+    tolerance = PLACEMENT_TOLERANCE * period
+    return sum(1 for start in starts
+               if start < stop and not any(abs(t - start - delay) < tolerance for t in closed))
+
+
 def bench_load_edge(folder):
     """Offset after a load edge, with windows from the simulated control edges.
 
     The edge is found in the shunt voltage, from its first to its last level,
-    in either direction, and its start must lie lead_busy
-    before a rise of busy, or lead_corr1 before an opening of corr1, within
-    5 % of a clock period. The first window runs from settle after the edge's
-    end, on the clock grid, to count 19 of the frame in which corr1 next
-    closes (rest = 1). Of the hold intervals that start after that window,
-    or after the edge's end with rest = 0, skip are passed over and intervals
-    more are measured, each from corr1 opening to count 19 of the next frame.
+    in either direction. A run with a flat shunt has blank alone, and its rise
+    stands for the edge. The event's start must lie lead_busy before a rise of
+    busy, or lead_corr1 before an opening of corr1, within 5 % of a clock
+    period. The first window runs from settle after the event's end, on the
+    clock grid, to count 19 of the frame in which corr1 next closes (rest =
+    1). Of the hold intervals that start after that window, or after the
+    event's end and blank's fall with rest = 0, skip are passed over and
+    intervals more are measured, each from corr1 opening to count 19 of the
+    next frame.
+
+    When blank falls within the run, the time from its fall to the next
+    closing of corr1 is given, with stale after that correct step. When blank
+    stays high past the age at which the last correction goes stale, the
+    least value of stale from then to blank's fall is given, with the offset
+    over the last frame before the fall.
     """
     data = read_table(folder / "load_edge.dat")
     window = read_window(folder / "window.txt")
@@ -437,18 +474,33 @@ def bench_load_edge(folder):
     error = column(data, "verr")
     shunt = column(data, "vshunt")
     period = window["period"]
+    if "vdd" not in window:
+        raise MeasureError("window.txt gives no vdd")
+    vdd = window["vdd"]
+    blank = logic_level(time, column(data, "vblank"), vdd)
+    stale = logic_level(time, column(data, "stale"), vdd)
 
-    # edge in the shunt voltage, rising or falling
+    # blank's rise and fall, as the load driver drives them
+    blank_rises = crossings(time, blank, 0.5, True)
+    blank_falls = crossings(time, blank, 0.5, False)
+
+    # edge in the shunt voltage, rising or falling, or blank's rise alone
     swing = shunt[-1] - shunt[0]
-    if abs(swing) < 1e-3:
-        raise MeasureError("no load edge in the run")
-    rising = swing > 0
-    edge_start = nth(crossings(time, shunt, shunt[0] + 0.001 * swing, rising), 0, "edge starts")
-    edge_end = nth(crossings(time, shunt, shunt[0] + 0.999 * swing, rising), 0, "edge ends")
+    if abs(swing) >= 1e-3:
+        rising = swing > 0
+        edge_start = nth(crossings(time, shunt, shunt[0] + 0.001 * swing, rising), 0, "edge starts")
+        edge_end = nth(crossings(time, shunt, shunt[0] + 0.999 * swing, rising), 0, "edge ends")
+    elif np.ptp(shunt) > 1e-3:
+        raise MeasureError("the shunt moves and comes back, which no case of the bench does")
+    elif blank_rises:
+        edge_start = edge_end = blank_rises[0]
+    else:
+        raise MeasureError("no load edge and no blank in the run")
 
     # placement against the sequencer
     closed, opened = control_edges(time, column(data, "corr1"))
     busy_rises, _ = control_edges(time, column(data, "busy"))
+    frame_starts, _ = control_edges(time, column(data, "null2"))
     if "lead_busy" in window:
         anchors, lead = busy_rises, window["lead_busy"]
     elif "lead_corr1" in window:
@@ -462,6 +514,7 @@ def bench_load_edge(folder):
         """Count 19 of the frame in which corr1 next closes after start."""
         return min(t for t in closed + [math.inf] if t > start) - 0.5 * period
 
+    released = [t for t in blank_falls if t > edge_start]
     windows = []
     after = edge_end
     if window["rest"]:
@@ -469,6 +522,8 @@ def bench_load_edge(folder):
         start = grid + math.ceil((edge_end + window["settle"] - grid) / period - 1e-6) * period
         windows.append((start, hold_end(start)))
         after = start
+    elif released:
+        after = max(after, released[0])
     later = [t for t in opened if t > after]
     for k in range(int(window["skip"]), int(window["skip"] + window["intervals"])):
         start = nth(later, k, "corr1 openings after the edge")
@@ -480,14 +535,38 @@ def bench_load_edge(folder):
             raise MeasureError("a hold interval runs past the end of the run")
         means += period_means(time, error, start, on_grid(start, stop, period), period)
 
-    # frames whose busy pulse had no corr1 pulse
-    skipped = sum(1 for t in busy_rises
-                  if t < windows[-1][1] and not any(t < c < t + 10.5 * period for c in closed))
-    return {
+    figures = {
         "offset_uv": signed_worst(means) * 1e6,
-        "corr1_skipped": skipped,
+        "corr1_skipped": withheld_frames(frame_starts, closed, windows[-1][1], period),
         "edge_us": (edge_end - edge_start) * 1e6,
     }
+
+    # restart after blank falls
+    if released:
+        release = released[0]
+        restarted = nth([t for t in closed if t > release], 0, "corr1 closings after blank falls")
+        reopened = nth([t for t in opened if t > restarted], 0, "corr1 openings after blank falls")
+        settled = reopened + period
+        stop = hold_end(reopened)
+        if not math.isfinite(stop) or stop <= settled:
+            raise MeasureError("the hold interval after the restart runs past the end of the run")
+        figures["restart_us"] = (restarted - release) * 1e6
+        figures["stale_after"] = float(np.max(stale[(time >= settled) & (time <= stop)]))
+
+    # stale while blank is held
+    held_from = blank_rises[0] if blank_rises else math.inf
+    last = [t for t in opened if t < held_from]
+    if last and released:
+        stale_from = last[-1] + (FRAME["stale_clocks"] + 2) * period
+        release = released[0]
+        if release - stale_from >= period:
+            inside = (time >= stale_from) & (time <= release)
+            figures["stale_held"] = float(np.min(stale[inside]))
+            frame_length = FRAME["frame_clocks"] * period
+            held_stop = on_grid(last[-1], release, period)
+            held = period_means(time, error, held_stop - frame_length, held_stop, period)
+            figures["held_offset_uv"] = signed_worst(held) * 1e6
+    return figures
 
 
 START_CURRENT = 0.1e-6
