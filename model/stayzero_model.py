@@ -15,8 +15,13 @@ interval, and the period mean of largest magnitude is kept with its sign.
 """
 
 import math
+import pathlib
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import frame  # noqa: E402
 
 
 class ModelError(Exception):
@@ -26,12 +31,15 @@ class ModelError(Exception):
 # -----------------------------------------------------------------------------
 # Frame timing
 # -----------------------------------------------------------------------------
+# A switch closes half a clock after the count that starts its step, and
+# opens at the count that ends it.
 
-CLOCK = 1e-6
-FRAME = 32 * CLOCK
-CLOSED = 4.5e-6                 # null2 and corr1 are each closed 4.5 us
-HOLD = 27.5e-6                  # corr1 opens at count 24 and closes at 51.5
-NULL_TO_CORRECT = 14e-6         # null2 opens at count 10, corr1 at count 24
+_TIMING = frame.read_frame()
+CLOCK = _TIMING["clock_period"]
+FRAME = _TIMING["frame_clocks"] * CLOCK
+CLOSED = (_TIMING["count_store1"] - _TIMING["count_correct1"] - 0.5) * CLOCK
+HOLD = (_TIMING["frame_clocks"] - _TIMING["count_store1"] + _TIMING["count_correct1"] + 0.5) * CLOCK
+NULL_TO_CORRECT = (_TIMING["count_store1"] - _TIMING["count_store2"]) * CLOCK
 
 
 # -----------------------------------------------------------------------------
