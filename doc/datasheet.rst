@@ -17,8 +17,8 @@ driver, whose open-load detection needs microvolt offset while the part keeps
 measuring.
 
 The block diagram below shows the signal path at the top, the nulling path
-below it, and the sequencer with the load driver's handshake (``busy`` and
-``blank``).
+below it, and the sequencer with the load driver's handshake (``busy``,
+``stale`` and ``blank``).
 
 ::
 
@@ -38,7 +38,7 @@ below it, and the sequencer with the load driver's handshake (``busy`` and
                     +--------------------------+
  clk (1 MHz) ------>|                          |--> short2, null2, sense1, corr1 (to stayzero)
  rst_n ------------>|  az_sequencer            |--> ready
- blank (driver) --->|  (SystemVerilog)         |--> busy (to the load driver and the ADC)
+ blank (driver) --->|  (SystemVerilog)         |--> busy, stale (to the load driver and the ADC)
                     +--------------------------+
 
 The analog blocks are SPICE subcircuits in ``ip/``, and the sequencer is
@@ -105,7 +105,8 @@ switch outputs drive the inputs of the same name on ``stayzero``.
    * - ``blank``
      - input
      - high while a load edge and its settling are in progress, driven by the
-       load driver and synchronised by two flip-flops
+       load driver and synchronised by two flip-flops; a frame that sees it
+       in its window is abandoned and restarts after it falls
    * - ``short2``
      - output
      - short OP2's inputs, high in steps 7, 1, 2 and 3
@@ -117,13 +118,18 @@ switch outputs drive the inputs of the same name on ``stayzero``.
      - sense OP1's input error, high in steps 4, 5 and 6
    * - ``corr1``
      - output
-     - correct OP1, high in step 5 unless ``blank`` skips it
+     - correct OP1, high in step 5 of every frame that ``blank`` does not
+       withhold
    * - ``ready``
      - output
      - high from the start of the fourth frame after reset, and stays high
    * - ``busy``
      - output
      - high over the sense and correct steps (counts 14 to 24)
+   * - ``stale``
+     - output
+     - high while the last completed correction of OP1 is more than 64
+       clocks old, and from reset until the first one
 
 3 Operating conditions
 ======================
@@ -630,7 +636,7 @@ small-signal gain of the amplify phase is 0.009 %, 0.006 % and 0.035 % low at
 tt, ss_cold and ff_hot with 0.1 V out (model, from the ac bench at DC), and the
 divider's ratio is exact. Each correct step nulls the whole input error at the
 output level of that moment, so the gain error acts only on changes of the input
-between correct steps (section 6.6).
+between correct steps (section 6.7).
 
 6 Timing
 ========
@@ -640,7 +646,8 @@ between correct steps (section 6.6).
 
 A frame is 32 clocks. Counts are clocks from the rising edge that starts the
 frame. The steps and the switches that each closes are given in the table
-below.
+below. A frame withheld by ``blank`` (section 6.3) leaves this table for its
+wait, and the frame after the wait starts again at count 0.
 
 .. list-table::
    :header-rows: 1
@@ -727,40 +734,72 @@ of ``corr1``, so it is high for 10 us of every frame. It marks the part of the
 frame in which a load edge would be stored as offset and in which ``out``
 carries the glitch of section 7.
 
-6.3 blank
----------
+6.3 blank and the restart
+-------------------------
 
 ``blank`` passes through a two-flop synchroniser. The rising edges that start
-counts 12 to 19 each see the synchronised value, which ``blank`` set at the
-rising edge two clocks earlier (counts 10 to 17). If any of these eight edges
-sees it high, ``corr1`` stays open through step 5 of that frame, and OP1 keeps
-the previous correction for one more hold interval. The sense step and OP2's own
-null run as usual. A skipped frame costs the droop of one more hold interval
-(0.25 uV at ff_hot, 3 sigma, run A), so ``blank`` may stay high for many
-frames.
+counts 12 to 19 form the window of a frame, and each sees the synchronised
+value, which ``blank`` set at the rising edge two clocks earlier (counts 10 to
+17). The first edge of the window that sees it high abandons the frame in place
+of starting its count. ``corr1`` never closes in that frame, and ``sense1``
+opens on that edge if it was closed. The frame then waits with only ``short2``
+closed, as in the repeat step, so that OP2's inputs never float, and ``busy``
+is low. A ``blank`` that rises as late as count 13.5 is seen in the sense step,
+which is why the wait cannot be a pause of the store step.
 
-6.4 ready
+The first rising edge that sees the synchronised ``blank`` low ends the wait,
+and the edge after it starts count 0 of a new frame, two clocks after the
+synchronised ``blank`` falls. OP2 is therefore nulled again before the
+correction that was withheld, and the wait leaves no droop of OP2's null in
+it. ``busy`` and the window follow the count, so a restarted frame is judged
+in the same way as any other. A ``blank`` that rises again before the restart
+extends the wait.
+
+OP1 keeps its previous correction while a frame waits. Its error then grows by
+the droop of the hold and, after a load edge, by the gain error of section 5,
+which changes with the output level. That gain error stands from the edge
+until ``corr1`` opens in the restarted frame, which is the blank time plus
+about 28 us (3 to 4 clocks to the restart and 24 more to the end of the correct
+step). Without the restart it stood for up to 50 us. In load_edge at ff_hot and
+tt (``signoff sim signoff/stayzero.toml load_edge``, extracted core) ``corr1``
+closes 22.6 us after ``blank`` falls, and opens 4.5 us later.
+
+6.4 stale
+---------
+
+``stale`` is a registered output. It falls on the rising edge that starts count
+24 of a frame that was not withheld, together with the opening of ``corr1``,
+and rises on the 65th rising edge after that one unless a newer correction has
+been completed. It is high from reset until the first correction. In a run of
+frames that are not withheld the correction is at most 32 clocks old, and
+``stale`` stays low. A single withheld frame leaves it low if ``blank`` falls
+before count 30 of that frame, and ``blank`` held for many frames sets it until
+the restarted frame's correct step ends. The load driver and the ADC can read
+it to learn that OP1's correction has not been renewed.
+
+6.5 ready
 ---------
 
 ``ready`` rises on the rising edge that starts count 0 of the fourth frame after
 reset, 98 clocks after the first rising edge past the release of ``rst_n``, and
-stays high until the next reset. In the system bench ``rst_n`` is released at
+stays high until the next reset. A withheld frame does not count, so ``blank``
+in the first frames delays it. In the system bench ``rst_n`` is released at
 2 us and ``ready`` rises at 100.5 us at every corner (run A).
 
-6.5 Reset
+6.6 Reset
 ---------
 
 ``rst_n`` is asserted low asynchronously. It clears the two reset flip-flops at
-once and, through them, every other register, so every switch opens and
-``busy`` and ``ready`` fall without a clock. The release passes through the two
-flip-flops, so counting starts two clocks after the first rising edge past the
-release. In the system bench that edge is at 2.5 us, and count 0 of the first
+once and, through them, every other register, so every switch opens,
+``busy`` and ``ready`` fall and ``stale`` rises without a clock. The release
+passes through the two flip-flops, so counting starts two clocks after the first
+rising edge past the release. In the system bench that edge is at 2.5 us, and count 0 of the first
 frame is at 4.5 us. A release of ``rst_n`` within the recovery time of the reset
 flip-flops before a rising edge can move every later time by one clock, so a
 bench or a controller must take its windows from ``busy`` or from the switch
 controls and never from fixed times.
 
-6.6 Load driver contract
+6.7 Load driver contract
 ------------------------
 
 A change of the shunt voltage inside the correct step is stored as offset for a
@@ -904,7 +943,7 @@ the project is met in runs A and B.
    * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
        (``hold_load_step``)
      - -18862 uV at tt (run A)
-     - The step breaks the load driver contract of section 6.6. OP1 is still
+     - The step breaks the load driver contract of section 6.7. OP1 is still
        slewing when ``corr1`` opens, and the correct step stores its input
        error as offset for that hold interval. The next frame takes it out
        (-43.0 uV at ss_cold, ``hold_load_step_recovery``, run A). Only the

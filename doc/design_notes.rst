@@ -360,6 +360,15 @@ an empty report could not be told from a missing one. ``flow/seq_figures.py``
 also reads the router's last violation count from ``5_2_route.log`` and fails
 when the two disagree.
 
+8.4 Two devices named rstale
+----------------------------
+
+With ``stale`` added, ``benches/sequencer.inc`` drives it through ``rstale``
+(1 kohm), and ``benches/load_edge.sp`` loaded the node with its own ``rstale``
+(100 kohm). ngspice stopped every run with "device already exists" before the
+transient. The loads of the load driver in load_edge are now ``rload_busy`` and
+``rload_stale``.
+
 9 Model
 =======
 

@@ -28,14 +28,16 @@ The block diagram below shows the signal path (top) and the nulling path
                    inp --> OP2 + +
                    inm --> OP2 - +-- out2 --> adjin of hold1, and in of hold2 (null2) --> OP2 adjp, adjn
  bias: constant-gm with start-up --> 2 uA sinks for OP1 and OP2, vref = 4/18 vdd
- az_sequencer (SystemVerilog, 1 MHz): short2, null2, sense1, corr1, ready, busy; blank from the load driver
+ az_sequencer (SystemVerilog, 1 MHz): short2, null2, sense1, corr1, ready, busy, stale; blank from the load driver
 ```
 
 Each frame runs seven steps: short OP2 (5 clocks), null OP2 (5), store (4),
 sense OP1 (5), correct OP1 (5), store (4) and repeat (4). A switch opens on the
 rising clock edge that starts a step and closes on the falling edge half a clock
 later, so null2 and corr1 are closed 4.5 us and OP1's correction is held for
-27.5 us. `ready` rises at the start of the fourth frame after reset.
+27.5 us. `ready` rises at the start of the fourth frame after reset. A frame
+whose correct step `blank` withholds waits and starts again at count 0 once
+`blank` has fallen.
 
 The blocks are listed in the table below. Each is one hand-written SPICE
 subcircuit in `ip/`, except the divider, which `tools/gen_fbnet.py` types out.
@@ -68,10 +70,11 @@ load driver's contract are in `doc/datasheet.rst`, section 6.
 |---|---|---|
 | `clk` | input | 1 MHz clock |
 | `rst_n` | input | reset, asserted low asynchronously and released through two flip-flops, so counting starts two clocks after the first edge past its release |
-| `blank` | input | high from the load driver while a load edge and its settling are in progress; synchronised by two flip-flops, it skips corr1 in any frame in which it was high at a clock from count 12 to count 19, and the previous correction is kept |
+| `blank` | input | high from the load driver while a load edge and its settling are in progress; synchronised by two flip-flops, it abandons a frame in which it is seen at a clock from count 12 to count 19, before corr1 closes. The frame waits with OP2's inputs shorted and OP1 on its previous correction, and restarts at count 0 two clocks after the synchronised `blank` falls, so that OP2 is nulled again before OP1 is corrected |
 | `short2`, `null2`, `sense1`, `corr1` | output | switch controls, break-before-make by half a clock |
-| `ready` | output | high from the end of the third complete frame after reset |
-| `busy` | output | high from the rising edge that starts the sense step (count 14) to the one that opens corr1 (count 24); the load driver starts its edges only while it is low, and an ADC avoids sampling while it is high |
+| `ready` | output | high from the end of the third complete frame after reset; a withheld frame is not complete |
+| `busy` | output | high from the rising edge that starts the sense step (count 14) to the one that opens corr1 (count 24), and low while a withheld frame waits; the load driver starts its edges only while it is low, and an ADC avoids sampling while it is high |
+| `stale` | output | high while the last completed correction of OP1 is more than 64 clocks old, and from reset until the first correction; it tells the load driver and the ADC that `blank` has held off the correction |
 
 ### Drawn core
 
@@ -267,7 +270,7 @@ below.
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by az_core with fbnet and 10 pF, and by OP2 with its hold, both holds open as in reset | `settle_us`, `ib1_ua`, `ib2_ua`, `vref_v` |
-| `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
+| `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), or `blank` alone over a flat shunt for up to ten frames, `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us`, `restart_us`, `stale_after`, `stale_held`, `held_offset_uv` |
 | `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and nine transistor hold cases | `agreement_uv`, `cases_compared`, `model_edge_uv`, `model_*` (model figures) |
 | `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
 | `seq_reset` (command) | the RTL from unknown registers through reset, Icarus | `unknown_outputs` |
@@ -281,7 +284,10 @@ nodes no DC path. Offset is V(inp) - V(inn) of OP1, averaged over each clock
 period of the hold interval, and the worst period is reported with its sign.
 Every window is taken from the simulated edges of corr1 (and of busy for the
 load edges), never from fixed times, because the reset synchroniser moves the
-first counting edge to 4.5 us in the benches.
+first counting edge to 4.5 us in the benches and a withheld frame moves every
+later frame. The frame timing is given once for the code, in
+`benches/frame.inc`, which the benches include and `tools/frame.py` reads for
+`tools/measure.py` and the model.
 
 The model (`model/stayzero_model.py`) gives the residual offset as the sum of
 injection, droop, OP2's finite gain, the settling of each nulling step and
