@@ -18,8 +18,8 @@
 .param frame=4 count=13.9 ramp=10u
 * blank high from the edge's start until settle after its end
 .param blank=1 settle=3u
-* measured windows and the least end of the run
-.param anchor=0 rest=1 skip=0 intervals=2 stop_frame=7
+* measured windows
+.param anchor=0 rest=1 skip=0 intervals=2
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 
 * time of a count of a frame, frames from 1, while no frame is withheld
@@ -44,11 +44,13 @@ rload_busy  busy    0      100k
 rload_stale stale   0      100k
 
 * The edge's lead is taken against busy rising (anchor 0) or corr1 opening
-* (anchor 1). A withheld frame restarts earlier than the next frame would
-* start, so stop_frame ends the run late enough unless blank is held longer
-* than a frame; then the run goes on for two frames after blank falls.
-* tools/measure.py takes every window from the simulated edges.
-.csparam run_stop={max(tcount(stop_frame, 20.1), tcount(frame, count) + ramp + settle + 2 * frame_clocks * clock_period)}
+* (anchor 1). The run stops as corr1 closes after the last opening that the
+* measured windows need, counted from the edge's end, blank's fall or the
+* first window's start, whichever is latest. run_limit only bounds a run whose
+* sequencer has stopped.
+.csparam stop_after={tcount(frame, count) + ramp + max(rest, blank) * settle + (rest + 0.1) * clock_period}
+.csparam stop_openings={skip + intervals}
+.csparam run_limit={tcount(frame, count) + ramp + settle + (skip + intervals + 3) * frame_clocks * clock_period}
 .csparam window_period={clock_period}
 .csparam lead_busy={(count_sense1 - count) * clock_period}
 .csparam lead_corr1={(count_store1 - count) * clock_period}
@@ -63,7 +65,40 @@ rload_stale stale   0      100k
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(xdut.fb) v(shunt) v(corr1) v(null2) v(busy) v(stale) v(blank)
-tran 5n $&run_stop
+
+* transient, halted at each closing and opening of corr1
+let high = 0.9 * window_vdd
+let low = 0.1 * window_vdd
+let counted = 0
+let reached = 0
+let done = 0
+stop when v(corr1) > $&high
+tran 5n $&run_limit
+while done = 0
+  let before = reached
+  let reached = time[length(time) - 1]
+  if reached >= run_limit
+    let done = 1
+  end
+  if reached <= before
+    let done = 1
+  end
+  if counted >= stop_openings
+    let done = 1
+  end
+  if done = 0
+    delete all
+    stop when v(corr1) < $&low
+    resume
+    if time[length(time) - 1] > stop_after
+      let counted = counted + 1
+    end
+    delete all
+    stop when v(corr1) > $&high
+    resume
+  end
+end
+
 let verr = v(inp) - v(xdut.fb)
 let vshunt = v(shunt)
 let corr1 = v(corr1)
