@@ -285,7 +285,9 @@ period of the hold interval, and the worst period is reported with its sign.
 Every window is taken from the simulated edges of corr1 (and of busy for the
 load edges), never from fixed times, because the reset synchroniser moves the
 first counting edge to 4.5 us in the benches and a withheld frame moves every
-later frame. The frame timing is given once for the code, in
+later frame. For the same reason `load_edge` runs until corr1 closes after the
+last opening that its windows need, counting the openings in the run. The frame
+timing is given once for the code, in
 `benches/frame.inc`, which the benches include and `tools/frame.py` reads for
 `tools/measure.py` and the model.
 
