@@ -183,14 +183,17 @@ module seq_bench;
   task automatic check(input string where);
     logic [6:0] seen;
     logic [6:0] wanted;
+    string      state;
     seen   = {stale, busy, ready, corr1, sense1, null2, short2};
     wanted = expected();
     checks += 1;
     if (seen !== wanted) begin
       errors += 1;
+      state = $sformatf("count %0d", count);
+      if (waiting) state = {state, ", waiting"};
       if (errors <= ShownErrors)
-        $display("mismatch at %0t ns, %s, count %0d%s: {stale busy ready corr1 sense1 null2 short2} %b, expected %b",
-                 $time, where, count, waiting ? " (waiting)" : "", seen, wanted);
+        $display("mismatch at %0t ns, %s, %s: {stale busy ready corr1 sense1 null2 short2} %b, expected %b",
+                 $time, where, state, seen, wanted);
     end
   endtask
 
