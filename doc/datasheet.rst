@@ -764,6 +764,13 @@ step). Without the restart it stood for up to 50 us. In load_edge at ff_hot and
 tt (``signoff sim signoff/stayzero.toml load_edge``, extracted core) ``corr1``
 closes 22.6 us after ``blank`` falls, and opens 4.5 us later.
 
+With ``blank`` held for ten frames (320 us) from count 13.5 over a flat 5 mV
+shunt at ff_hot, the offset over the last frame of the wait is 0.51 uV and
+``stale`` is high from 66 clocks after the last correction until ``blank``
+falls. The restarted frame closes ``corr1`` 23.0 us after the fall, ``stale``
+is low over the hold interval after it, and the offset there is 0.61 uV (rows
+``blank_held_*``, same run).
+
 6.4 stale
 ---------
 

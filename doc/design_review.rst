@@ -346,6 +346,22 @@ that covers each.
        more at 1.4 V out on the extracted core. At ff_hot and 0.1 V out it
        is 94.7 dB, short of 100 dB, and stays in ``signoff/pending`` with the
        attempts of the design notes, section 11.1.
+   * - 16
+     - The sequencer skipped corr1 in every frame whose window saw ``blank``,
+       with no bound, and ``ready`` never fell, so a stuck ``blank`` or edges
+       recurring at a multiple of 32 us left OP1 on one correction for good.
+     - serious for an amplifier that never stops measuring
+     - A withheld frame is abandoned and restarts at count 0 two clocks after
+       the synchronised ``blank`` falls. The new output ``stale`` is high
+       while the last completed correction is more than 64 clocks old.
+     - ``blank_held_offset`` (0.51 uV over the last of ten frames of
+       ``blank``), ``blank_held_stale`` (1), ``blank_held_restart``
+       (23.0 us), ``blank_held_fresh`` (0), ``blank_held_recovery``
+       (0.61 uV) and ``blank_held_skips`` (1) at ff_hot (bench
+       ``load_edge``, ``signoff sim signoff/stayzero.toml load_edge --corner
+       ff_hot``, extracted core), and the cases of ``seq_bench`` with
+       ``blank`` held over ten frames, released in each step and asserted
+       during reset.
    * - 17
      - A cascode over the NMOS mirror alone leaves the input pair's own
        conductance at the output node and gains about 6 dB, and a telescopic
@@ -358,6 +374,22 @@ that covers each.
        ``tests/test_headroom.py``, which holds the input pair, the sinks,
        both cascodes and the sources 50 mV beyond saturation at 5 mV common
        mode at ss, -40 C, 1.7 V and at ff, 125 C, 1.7 V.
+   * - 18
+     - A deferral that pauses in the store step fails when ``blank`` rises
+       legally at count 13.5 and is seen at count 16 in the sense step, and a
+       long wait leaves OP2's null to droop while the correction after it is
+       reported fresh.
+     - serious
+     - The frame is abandoned wherever in the window ``blank`` is seen, waits
+       with only ``short2`` closed and restarts at count 0, so OP2 is nulled
+       again before OP1 is corrected.
+     - The ``blank_held`` rows with ``blank`` rising at count 13.5, and
+       ``blank_late_recovery`` (0.61 uV) and ``blank_late_skips`` (1) with
+       ``blank`` rising 0.1 us before count 17, which the last edge of the
+       window sees, at ff_hot (bench ``load_edge``, extracted core). The
+       cases of ``seq_bench`` raise ``blank`` at count 13.5 and either side
+       of the edge of count 17, and see every count of the window abandon a
+       frame.
 
 6 Results
 =========
