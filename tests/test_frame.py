@@ -2,6 +2,7 @@
 # test_frame.py  frame timing read from benches/frame.inc
 # -----------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import pytest
@@ -56,3 +57,28 @@ def test_missing_or_garbled_line_fails(tmp_path, old, new):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(frame.FrameError):
         frame.read_frame(tmp_path / "frame.inc")
+
+
+# -----------------------------------------------------------------------------
+# RTL and logic bench against the frame
+# -----------------------------------------------------------------------------
+
+def test_rtl_follows_frame():
+    timing = frame.read_frame()
+    text = (ROOT / "rtl" / "az_sequencer.sv").read_text()
+    steps = [int(value) for value in re.findall(r"count_next < 5'd(\d+)\) *closed_next", text)]
+    assert steps == [int(timing[name]) for name in ("count_null2", "count_store2", "count_sense1",
+                                                    "count_correct1", "count_store1", "count_repeat")]
+    assert re.search(r"localparam int StaleClocks = (\d+);", text).group(1) == str(int(timing["stale_clocks"]))
+    assert f"count == 5'd{int(timing['frame_clocks']) - 1})" in text
+
+
+def test_logic_bench_follows_frame():
+    timing = frame.read_frame()
+    text = (ROOT / "verif" / "seq_bench.sv").read_text()
+    clocks = [int(value) for value in re.search(r"step_clocks \[Steps\] = '\{([^}]*)\}", text).group(1).split(",")]
+    counts = [0, timing["count_null2"], timing["count_store2"], timing["count_sense1"], timing["count_correct1"],
+              timing["count_store1"], timing["count_repeat"], timing["frame_clocks"]]
+    assert clocks == [int(later - earlier) for earlier, later in zip(counts, counts[1:])]
+    assert re.search(r"localparam int StaleAge += (\d+);", text).group(1) == str(int(timing["stale_clocks"]))
+    assert re.search(r"localparam int FrameClocks += (\d+);", text).group(1) == str(int(timing["frame_clocks"]))

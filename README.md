@@ -289,7 +289,8 @@ later frame. For the same reason `load_edge` runs until corr1 closes after the
 last opening that its windows need, counting the openings in the run. The frame
 timing is given once for the code, in
 `benches/frame.inc`, which the benches include and `tools/frame.py` reads for
-`tools/measure.py` and the model.
+`tools/measure.py` and the model. `tests/test_frame.py` holds the RTL and its
+bench to the same counts.
 
 The model (`model/stayzero_model.py`) gives the residual offset as the sum of
 injection, droop, OP2's finite gain, the settling of each nulling step and
