@@ -750,8 +750,8 @@ which is why the wait cannot be a pause of the store step.
 The first rising edge that sees the synchronised ``blank`` low ends the wait,
 and the edge after it starts count 0 of a new frame, two clocks after the
 synchronised ``blank`` falls. OP2 is therefore nulled again before the
-correction that was withheld, and the wait leaves no droop of OP2's null in
-it. ``busy`` and the window follow the count, so a restarted frame is judged
+correction that was withheld, so a long wait cannot hand a drooped null of OP2
+to that correction. ``busy`` and the window follow the count, so a restarted frame is judged
 in the same way as any other. A ``blank`` that rises again before the restart
 extends the wait.
 
@@ -760,8 +760,7 @@ the droop of the hold and, after a load edge, by the gain error of section 5,
 which changes with the output level. That gain error stands from the edge
 until ``corr1`` opens in the restarted frame, which is the blank time plus
 about 28 us (3 to 4 clocks to the restart and 24 more to the end of the correct
-step). Without the restart it stood for up to 50 us. In load_edge at ff_hot and
-tt (``signoff sim signoff/stayzero.toml load_edge``, extracted core) ``corr1``
+step). In load_edge at ff_hot and tt (``signoff sim signoff/stayzero.toml load_edge``, extracted core) ``corr1``
 closes 22.6 us after ``blank`` falls, and opens 4.5 us later.
 
 With ``blank`` held for ten frames (320 us) from count 13.5 over a flat 5 mV
@@ -775,8 +774,7 @@ is low over the hold interval after it, and the offset there is 0.61 uV (rows
 ---------
 
 ``stale`` is a registered output. It falls on the rising edge that starts count
-24 of a frame that was not withheld, together with the opening of ``corr1``,
-and rises on the 65th rising edge after that one unless a newer correction has
+24, together with the opening of ``corr1``, and rises on the 65th rising edge after that one unless a newer correction has
 been completed. It is high from reset until the first correction. In a run of
 frames that are not withheld the correction is at most 32 clocks old, and
 ``stale`` stays low. A single withheld frame leaves it low if ``blank`` falls
