@@ -41,6 +41,7 @@ vblank blank_s 0 pwl(0 0 {tcount(frame, count)} 0 {tcount(frame, count) + 1n} {b
 +                    {tcount(frame, count) + ramp + settle} {blank * vdd}
 +                    {tcount(frame, count) + ramp + settle + 1n} 0)
 rload_busy  busy    0      100k
+rload_ready ready   0      100k
 rload_stale stale   0      100k
 
 * The edge's lead is taken against busy rising (anchor 0) or corr1 opening

@@ -27,6 +27,9 @@ cload out 0 10p
 * sequencer, blank held low
 .include sequencer.inc
 vblank blank_s 0 0
+rload_busy  busy    0      100k
+rload_ready ready   0      100k
+rload_stale stale   0      100k
 
 * The first counting edge is 4.5 us, two clocks after the first edge past
 * reset, so the fifth correct step closes at 152 us.
