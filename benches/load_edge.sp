@@ -2,14 +2,7 @@
 *------------------------------------------------------------------------------
 * load_edge.sp  offset after a load edge, with and without blank
 *------------------------------------------------------------------------------
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/insw.spice
-.include ../ip/op2.spice
-.include ../ip/stayzero.spice
+.include ../ip/stayzero.inc
 
 * edge from vin to vin + vstep, starting at a count of a frame
 .param vin=0.005 vstep=0.065

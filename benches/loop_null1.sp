@@ -2,13 +2,7 @@
 *------------------------------------------------------------------------------
 * loop_null1.sp  stability of the OP1 nulling loop
 *------------------------------------------------------------------------------
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/insw.spice
-.include ../ip/op2.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 
@@ -19,19 +13,10 @@ rsource shunt inp 100
 csource inp 0 1p
 
 * blocks as wired in stayzero, OP2's hold fed from its trim
-xbias  ib1 ib2 vref vdd 0 bias
-xcore  inp fb out adjin vref corr1 ib1 vdd 0 az_core
-xfb    out fb 0 0 fbnet
-xsel   inp fb inn2 short2 sense1 vdd 0 insw
-xop2   inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
-xhold2 trim2 vref null2 hold2p hold2n vdd 0 hold
-cload  out 0 10p
-
-* estimated wire loads as in stayzero
-cw_fb     fb     0 20f
-cw_out2   out2   0 30f
-cw_vref   vref   0 40f
-cw_inn2   inn2   0 10f
+xbias ib1 ib2 vref vdd 0 bias
+xdut  inp inp fb out out 0 adjin out2 trim2 vref ib1 ib2 short2 null2 sense1 corr1 vdd 0
++ stayzero_blocks
+cload out 0 10p
 
 * controls through 1 kohm, start in the null OP2 step for the trim
 vshort2 short2_d 0 {vdd}

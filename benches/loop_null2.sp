@@ -3,13 +3,7 @@ loop_null2 : loop gain of the null OP2 step
 * loop_null2.sp  loop gain of the null OP2 step
 *------------------------------------------------------------------------------
 
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/insw.spice
-.include ../ip/op2.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 
@@ -40,22 +34,10 @@ rcorr1    corr1s   corr1    1k
 * Null OP2 step
 *------------------------------------------------------------------------------
 
-xinsw     inp fb inn2 short2 sense1 vdd 0 insw
-xop2      inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
-xhold2    holdin vref null2 hold2p hold2n vdd 0 hold
-
 * The signal path runs on, and its open hold loads out2.
-xcore     inp fb out out2 vref corr1 ib1 vdd 0 az_core
-xfb       out fb 0 0 fbnet
-cload     out 0 10p
-
-* estimated wire loads as in stayzero
-cw_fb     fb       0        20f
-cw_vref   vref     0        40f
-cw_out2   out2     0        30f
-cw_inn2   inn2     0        10f
-cw_hold2p hold2p   0        8f
-cw_hold2n hold2n   0        8f
+xdut      inp inp fb out out 0 out2 out2 holdin vref ib1 ib2 short2 null2 sense1
++         corr1 vdd 0 stayzero_blocks
+cload     out      0        10p
 
 * Middlebrook's method: the loop is broken at the op2 output by a series
 * voltage probe and a shunt current probe, excited one at a time, so both

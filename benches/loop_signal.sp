@@ -6,12 +6,7 @@
 * series source vinj between the output and its load, and a shunt source iinj
 * into the output, excited one at a time. The two ratios give the loop gain
 * with the real load on both sides and the DC loop closed.
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/op2.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 
@@ -21,18 +16,24 @@ vshunt     shunt 0 {vin}
 rsource    shunt inp 100
 csource    inp   0 1p
 
-* core, divider and load
+* blocks as wired in stayzero, and the load
 xbias ib1 ib2 vref vdd 0 bias
-xcore inp fb drive adjin vref corr1 ib1 vdd 0 az_core
-xfb   out fb 0 0 fbnet
+xdut  inp inp fb drive out 0 adjin out2 out2 vref ib1 ib2 short2 null2 sense1 corr1
++ vdd 0 stayzero_blocks
 cload out 0 10p
 
 * loop break
 vinj out drive dc 0 ac 1
 iinj 0 drive dc 0 ac 0
 
-* OP2 takes its bias as in stayzero and is not used otherwise
-xop2  inp inp out2 vref vref ib2 vdd 0 op2
+* OP2 rests in its null step with its inputs shorted, which gives its hold
+* a DC path. It takes its bias as in stayzero and drives nothing else.
+vshort2 short2_d 0 {vdd}
+vnull2  null2_d  0 {vdd}
+vsense1 sense1_d 0 0
+rshort2 short2_d short2 1k
+rnull2  null2_d  null2  1k
+rsense1 sense1_d sense1 1k
 
 * The correction hold is closed onto the trim source below, because an open
 * switch leaves the adjust nodes no DC path.

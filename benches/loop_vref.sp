@@ -2,13 +2,7 @@
 *------------------------------------------------------------------------------
 * loop_vref.sp  stability of the vref buffer
 *------------------------------------------------------------------------------
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/insw.spice
-.include ../ip/op2.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 .param closed=1
@@ -26,21 +20,10 @@ xbuffer  tap vref buffer_out bias_p bias_n vdd 0 vref_buffer
 xsinks   ib1 ib2 bias_n cascode_n 0 bias_sinks
 
 * blocks as wired in stayzero, OP2's hold fed from its trim
-xaz    inp fb out out2 vref corr1 ib1 vdd 0 az_core
-xfb    out fb 0 0 fbnet
-xsel   inp fb inn2 short2 sense1 vdd 0 insw
-xop2   inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
-xhold2 trim2 vref null2 hold2p hold2n vdd 0 hold
+xdut   inp inp fb out out 0 out2 out2 trim2 vref ib1 ib2 short2 null2 sense1 corr1 vdd 0
++      stayzero_blocks
 cload  out 0 10p
 vtrim2 trim2 0 0.4
-
-* estimated wire loads as in stayzero
-cw_fb     fb     0 20f
-cw_out2   out2   0 30f
-cw_vref   vref   0 40f
-cw_inn2   inn2   0 10f
-cw_ib1    ib1    0 15f
-cw_ib2    ib2    0 15f
 
 * controls through 1 kohm, start in the null OP2 step for the trim
 vshort2 short2_d 0 {vdd}

@@ -2,12 +2,7 @@
 *------------------------------------------------------------------------------
 * startup.sp  bias start-up from a supply ramp
 *------------------------------------------------------------------------------
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/op2.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 
@@ -29,30 +24,22 @@ vsupop vdd vddop 0
 vm1    ia1 ib1   0
 vm2    ia2 ib2   0
 
-* core, divider and load, wired as in stayzero
-xcore inp fb out out2 vref corr1 ia1 vddop 0 az_core
-xfb   out fb 0 0 fbnet
+* blocks as wired in stayzero, and the load
+xdut  inp inp fb out out 0 out2 out2 out2 vref ia1 ia2 short2 null2 sense1 corr1 vddop 0
++ stayzero_blocks
 cload out 0 10p
 
-* OP2 and its hold
-xop2   inp inp out2 hold2p hold2n ia2 vddop 0 op2
-xhold2 out2 vref null2 hold2p hold2n vddop 0 hold
-
-* estimated wire loads as in stayzero
-cw_fb     fb     0 20f
-cw_out2   out2   0 30f
-cw_vref   vref   0 40f
-cw_ib1    ia1    0 15f
-cw_ib2    ia2    0 15f
-cw_hold2p hold2p 0 8f
-cw_hold2n hold2n 0 8f
-
 * Both holds stay open through 1 kohm, as the sequencer keeps them in reset
-* while the supply comes up.
-vcorr1 corr1_d 0 0
-vnull2 null2_d 0 0
-rcorr1 corr1_d corr1 1k
-rnull2 null2_d null2 1k
+* while the supply comes up. OP2's inputs are shorted, as in the first step
+* after reset.
+vcorr1  corr1_d  0 0
+vnull2  null2_d  0 0
+vsense1 sense1_d 0 0
+vshort2 short2_d 0 pwl(0 0 10u {vdd})
+rcorr1  corr1_d  corr1  1k
+rnull2  null2_d  null2  1k
+rsense1 sense1_d sense1 1k
+rshort2 short2_d short2 1k
 
 * Gear integration, because after a fast supply edge the trapezoidal rule lets
 * the currents of the kit's devices drift at fixed bias.

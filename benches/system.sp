@@ -2,14 +2,7 @@
 *------------------------------------------------------------------------------
 * system.sp  offset before and after auto-zero, supply current, glitch
 *------------------------------------------------------------------------------
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/insw.spice
-.include ../ip/op2.spice
-.include ../ip/stayzero.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear

@@ -502,7 +502,7 @@ def hold_case(folder, header, netlist, case):
     extra = []
     if case["extra"]:
         extra = (["* bench-only extra charge on hold2p just after null2 opens"]
-                 + decks.extra_charge("hold2p", case["extra"], decks.EXTRA_TIME) + [""])
+                 + decks.extra_charge("xdut.hold2p", case["extra"], decks.EXTRA_TIME) + [""])
     simulate(folder, "hold", decks.project_deck(ROOT / "benches" / "hold.sp", header, netlist, params, extra))
     return measured("hold", folder)["offset_uv"] * 1e-6
 

@@ -41,6 +41,10 @@ DIVIDER_BOTTOM = 10e6
 
 SHIFT_OP2 = "@m.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto]"
 
+# the benches' one include, and the file of it that holds the top level
+TOP_INCLUDE = "stayzero.inc"
+TOP_LEVEL = "stayzero.spice"
+
 # OP1's 2 uA reference diode loads the unused sink of a bias copy
 SINK_LOAD = "sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
 
@@ -72,9 +76,11 @@ xbias   ib1 ib2 vref vdd 0 bias"""
 def project_deck(deck, header, netlist, params, extra=()):
     """A bench of the project as signoff runs it, with its cell includes dropped.
 
-    The header and netlist stand in for the ../ip includes, other includes get
-    the deck's own folder, extra lines go in before the control block, and the
-    parameters go last, where they override the deck's defaults.
+    The header and netlist stand in for the ../ip includes. The top level's
+    include keeps only ip/stayzero.spice, which holds no cell of signoff's.
+    Other includes get the deck's own folder, extra lines go in before the
+    control block, and the parameters go last, where they override the deck's
+    defaults.
     """
     deck = pathlib.Path(deck)
     lines = deck.read_text().splitlines()
@@ -86,7 +92,9 @@ def project_deck(deck, header, netlist, params, extra=()):
         if found:
             target = found.group(1).strip("'\"")
             if target.startswith("../ip/"):
-                continue
+                if pathlib.PurePosixPath(target).name != TOP_INCLUDE:
+                    continue
+                target = str(pathlib.PurePosixPath(target).with_name(TOP_LEVEL))
             line = f".include {(deck.parent / target).resolve()}"
         if line.strip().lower() == ".control":
             out.extend(extra)

@@ -399,6 +399,14 @@ def test_project_deck_takes_the_cells_from_signoff():
     assert lines[-2:] == [".param vin=0.07", ".end"]
 
 
+def test_project_deck_keeps_the_top_level_alone():
+    text = decks.project_deck(CASES / "top_deck.sp", "/h/header.spice", "/h/cells.spice", {})
+    lines = text.splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [".include /h/header.spice", ".include /h/cells.spice",
+                        f".include {(CASES.parent / 'ip' / 'stayzero.spice').resolve()}"]
+
+
 def test_project_deck_without_an_end_fails():
     with pytest.raises(decks.DeckError):
         decks.project_deck(CASES / "no_end.sp", "h", "n", {})
