@@ -46,6 +46,25 @@ def test_bandwidth_without_crossing_fails():
         measure.bandwidth(FREQ, 20 + 0 * FREQ)
 
 
+def test_closed_loop_gain_at_10_hz_of_a_pole_there():
+    freq = np.logspace(0, 8, 801)
+    response = 20 / (1 + 1j * freq / 10)
+    assert measure.gain_at(freq, response, 10) == pytest.approx(20 / math.sqrt(2), rel=1e-3)
+
+
+def test_closed_loop_gain_reads_the_asked_frequency():
+    freq = np.logspace(0, 8, 801)
+    response = 20 / (1 + 1j * freq / 100)
+    assert measure.gain_at(freq, response, 10) == pytest.approx(20 / math.sqrt(1.01), rel=1e-3)
+    assert measure.gain_at(freq, response, 1000) == pytest.approx(20 / math.sqrt(101), rel=1e-2)
+
+
+def test_closed_loop_gain_outside_the_sweep_fails():
+    freq = np.logspace(2, 8, 601)
+    with pytest.raises(MeasureError):
+        measure.gain_at(freq, 20 + 0 * freq, 10)
+
+
 def two_pole_loop(dc_gain, pole1, pole2):
     s = 1j * FREQ
     return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
@@ -557,5 +576,6 @@ def test_command_prints_figures(tmp_path):
     write_table(tmp_path / "ac.dat", ["frequency", "v(out)", "v(out)"], [FREQ, response.real, response.imag])
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "ac", str(tmp_path)],
                             capture_output=True, text=True, check=True)
-    value = float(result.stdout.split("=")[1])
-    assert value == pytest.approx(300, rel=0.01)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["bw_khz"]) == pytest.approx(300, rel=0.01)
+    assert float(figures["gain_10hz"]) == pytest.approx(20, rel=1e-4)

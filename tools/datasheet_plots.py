@@ -171,15 +171,15 @@ def system_figures(path):
 
 
 def response(path):
-    """Closed-loop gain in dB, its value at the lowest frequency and its -3 dB point."""
+    """Closed-loop gain in dB, its value at 10 Hz and its -3 dB point, as measure.py reads them."""
     data = read(path / "ac.dat")
     freq = column(data, "frequency", path)
     out = column(data, "v(out)", path)
     try:
-        bandwidth = measure.bandwidth(freq, out)
+        figures = measure.bench_ac(path)
     except measure.MeasureError as error:
         raise PlotError(f"{path}: {error}") from None
-    return freq, 20 * np.log10(np.abs(out)), abs(out[0]), bandwidth
+    return freq, 20 * np.log10(np.abs(out)), figures["gain_10hz"], figures["bw_khz"] * 1e3
 
 
 def loop_curve(path):
@@ -300,7 +300,7 @@ def draw_response(found, path):
     lines = []
     for _, label, run in found:
         freq, gain_db, gain, bandwidth = response(run)
-        lines.append(f"ac {label}: gain = {gain:.4g} at {freq[0]:g} Hz, bw_khz = {bandwidth / 1e3:.4g}")
+        lines.append(f"ac {label}: gain_10hz = {gain:.4g}, bw_khz = {bandwidth / 1e3:.4g}")
         axis.semilogx(freq, gain_db, linewidth=0.9, label=f"{label}, {bandwidth / 1e3:.0f} kHz")
     axis.axvline(BANDWIDTH_LIMIT_HZ, color="red", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (Hz)")

@@ -107,6 +107,17 @@ def bandwidth(freq, response):
     return _crossing(np.asarray(freq), magnitude / magnitude[0], 1 / math.sqrt(2))
 
 
+def gain_at(freq, response, at):
+    """Magnitude of a response at one frequency, interpolated on log frequency."""
+    freq = np.asarray(freq)
+    magnitude = np.abs(np.asarray(response))
+    if freq.size < 2 or not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at} Hz lies outside the sweep")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies do not rise")
+    return float(np.interp(math.log(at), np.log(freq), magnitude))
+
+
 LATCHED_MARGIN = -180.0
 
 
@@ -261,9 +272,13 @@ def peak_excursion(time, value, start, stop, level):
 # Benches
 # -----------------------------------------------------------------------------
 
+CLOSED_LOOP_AT = 10.0           # Hz, where the closed-loop gain is read
+
+
 def bench_ac(folder):
     data = read_table(folder / "ac.dat")
-    return {"bw_khz": bandwidth(column(data, "frequency"), column(data, "v(out)")) / 1e3}
+    freq, out = column(data, "frequency"), column(data, "v(out)")
+    return {"bw_khz": bandwidth(freq, out) / 1e3, "gain_10hz": gain_at(freq, out, CLOSED_LOOP_AT)}
 
 
 def bench_loop(folder):
