@@ -7,7 +7,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png datasheet_plots error_budget pending clean
+.PHONY: all sim test signoff typical slow fast mismatch crossings fbnet layout layout_png datasheet_plots error_budget results pending clean
 
 all: cosim layout
 
@@ -68,6 +68,11 @@ error_budget:
 	$(PYTHON) model/budget.py $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss_cold \
 	    $(RUNS)/spec/model/ff_hot > doc/error_budget.rst.new
 	mv doc/error_budget.rst.new doc/error_budget.rst
+
+# results tables of the README and the datasheet from the reports of whole runs
+SIGNOFF_RUNS ?= build/signoff
+results:
+	$(PYTHON) tools/results.py --runs $(SIGNOFF_RUNS)
 
 pending:
 	@cat signoff/pending
