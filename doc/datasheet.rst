@@ -222,304 +222,15 @@ design. The plots are drawn from the run folders of run A by
      - ``signoff run signoff/az_core.toml``
      - DRC, LVS, extraction, drawn core alone
 
-The electrical characteristics are given in the table below. The worst value is
-taken over corners, inputs and samples, and is left as measured. Rows without a
-limit are printed only.
+The electrical characteristics of run A are given below. They are written by
+``make results`` (``tools/results.py``) from the run's ``report.json`` and its
+run folders, which also give the commit at which the run was made.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 20 10 18 12 14
+.. include:: results_stayzero.rst
 
-   * - Parameter
-     - Conditions
-     - Limit
-     - Worst
-     - Source
-     - Run, bench
-   * - Input offset after auto-zero, worst over the hold interval
-     - 3 sigma of 10 samples, 5 and 70 mV, every corner
-     - +-50 uV
-     - 13.9 uV at ss_cold, 70 mV
-     - extracted core
-     - A, hold
-   * - Offset drift over one hold interval
-     - ff_hot, 3 sigma of 10 samples, 5 and 70 mV
-     - +-20 uV
-     - 0.25 uV at ff_hot, 5 mV
-     - extracted core
-     - A, hold
-   * - Offset of the drawn core after one correct-and-hold frame
-     - 3 sigma of 10 samples, 5 mV, every corner
-     - +-50 uV
-     - -9.44 uV at ss_cold, 5 mV
-     - extracted core
-     - B, hold
-   * - Closed-loop -3 dB bandwidth
-     - gain 20 into 10 pF, 5 and 70 mV
-     - at least 200 kHz
-     - 1314 kHz at ss_cold, 5 mV
-     - extracted core
-     - A, ac
-   * - Closed-loop gain at 10 Hz
-     - 5 and 70 mV, every corner
-     - none
-     - 19.993 at ff_hot, 5 mV (19.9996 at most)
-     - extracted core
-     - A, ac
-   * - OP1's DC gain in service at 0.1 V out
-     - divider and 10 pF on the output, every corner
-     - at least 100 dB
-     - 94.7 dB at ff_hot, not met (106.9 dB at tt, 109.7 dB at ss_cold)
-     - extracted core
-     - A, gain
-   * - OP1's DC gain in service at 1.4 V out
-     - divider and 10 pF on the output, every corner
-     - at least 100 dB
-     - 110.6 dB at ff_hot (119.6 dB at tt, 118.0 dB at ss_cold)
-     - extracted core
-     - A, gain
-   * - Phase margin of the signal loop
-     - 5 and 70 mV
-     - at least 50 deg
-     - 59.9 deg at ff_hot, 70 mV
-     - extracted core
-     - A, loop_signal
-   * - Phase margin of the null OP2 loop
-     - null OP2 step
-     - at least 50 deg
-     - 81.1 deg at ff_hot
-     - extracted core
-     - A, loop_null2
-   * - Phase margin of the correct OP1 loop
-     - correct OP1 step, 5 mV
-     - at least 50 deg
-     - 62.9 deg at ff_hot
-     - extracted core
-     - A, loop_null1
-   * - Phase margin of the correct OP1 loop at 70 mV
-     - correct OP1 step, 1.4 V out
-     - at least 50 deg
-     - 64.0 deg at ss_cold
-     - extracted core
-     - A, loop_null1
-   * - Phase margin of the vref buffer
-     - loaded by both holds, either hold closed
-     - at least 50 deg
-     - 62.3 deg at ff_hot, hold 1 closed
-     - extracted core
-     - A, loop_vref
-   * - Null OP2, correct OP1 and vref loops negative at DC
-     - every corner
-     - 1
-     - 1
-     - extracted core
-     - A, loop_null2, loop_null1, loop_vref
-   * - Input noise density at 10 kHz, amplify phase, estimate from .noise
-     - every corner
-     - at most 60 nV/rtHz
-     - 43.2 nV/rtHz at ff_hot
-     - extracted core
-     - A, noise
-   * - Supply current, mean over one frame
-     - tt, 1.8 V, 27 C, 5 and 70 mV, 2 samples
-     - at most 150 uA
-     - 75.5 uA at tt, 5 mV
-     - extracted core
-     - A, system
-   * - Supply current, mean over one frame, at the other corners
-     - 5 and 70 mV, 2 samples
-     - none
-     - 43.9 to 50.4 uA at ss_cold, 113.8 to 122.2 uA at ff_hot
-     - extracted core
-     - A, system
-   * - Whole circuit, offset after the third cycle, tt
-     - 5 and 70 mV, 2 samples
-     - +-50 uV
-     - 1.97 uV at tt, 70 mV
-     - extracted core
-     - A, system
-   * - Whole circuit, offset after the third cycle, every corner
-     - 5 and 70 mV, 2 samples
-     - +-50 uV
-     - 4.44 uV at ff_hot, 5 mV
-     - extracted core
-     - A, system
-   * - Offset at tt, stretch goal
-     - 5 and 70 mV, 2 samples
-     - +-15 uV
-     - 1.97 uV at tt, 70 mV
-     - extracted core
-     - A, system
-   * - Whole circuit, offset before nulling
-     - 5 and 70 mV, 2 samples, every corner
-     - none
-     - -296 to 2472 uV
-     - extracted core
-     - A, system
-   * - ``ready`` rises after the release of ``rst_n`` at 2 us
-     - every corner
-     - none
-     - 100.5 us
-     - extracted core
-     - A, system
-   * - Bias start-up from a 10 us supply ramp, to 2 %
-     - every corner
-     - at most 20 us
-     - 14.2 us at ss_cold
-     - extracted core (bias loaded by the core and OP2)
-     - A, startup
-   * - Bias current of each sink
-     - every corner
-     - none
-     - 1.34 uA at ss_cold, 2.00 uA at tt, 3.18 uA at ff_hot
-     - extracted core
-     - A, startup
-   * - vref
-     - every corner
-     - none
-     - 0.375 V at ss_cold, 0.397 V at tt, 0.419 V at ff_hot
-     - extracted core
-     - A, startup
-   * - Offset with a 9 mV threshold shift on one OP2 input device
-     - ss_cold, 5 mV
-     - +-50 uV
-     - 2.2 uV
-     - extracted core
-     - A, hold
-   * - Offset with OP1 and OP2 offsets 9 mV apart, either sign
-     - ss_cold, 5 mV
-     - +-50 uV
-     - -13.1 uV
-     - extracted core
-     - A, hold
-   * - The same at ff, 125 C, 1.7 V
-     - ff_hot at 1.7 V, 5 mV
-     - +-50 uV
-     - -23.6 uV
-     - extracted core
-     - A, hold
-   * - Offset with OP2's output pulled to either rail over the hold interval
-     - ff_hot, 5 mV
-     - +-50 uV
-     - 0.85 uV
-     - extracted core
-     - A, hold
-   * - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens
-     - every corner
-     - +-50 uV
-     - 8.12 uV at ff_hot (6.17 uV at tt, 5.99 uV at ss_cold)
-     - extracted core
-     - A, hold
-   * - Change of OP1's hold across that edge, referred to the input
-     - every corner
-     - +-5 uV
-     - -0.21 uV at tt
-     - extracted core
-     - A, hold
-   * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
-     - tt
-     - +-50 uV
-     - -18862 uV, not met
-     - extracted core
-     - A, hold
-   * - Offset over the next frame's hold interval after that step, blank low
-     - every corner
-     - +-50 uV
-     - -43.0 uV at ss_cold (-0.44 uV at tt, 0.56 uV at ff_hot)
-     - extracted core
-     - A, load_edge
-   * - Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before
-       busy rises, blank high until 3 us after it
-     - every corner
-     - +-50 uV
-     - 4.39 uV at ff_hot (1.58 uV at tt, 1.86 uV at ss_cold)
-     - extracted core
-     - A, load_edge
-   * - Correct steps skipped by blank over that ramped edge
-     - every corner
-     - 1
-     - 1
-     - extracted core
-     - A, load_edge
-   * - The same edge as a 1 ns step
-     - every corner
-     - +-50 uV
-     - 4.39 uV at ff_hot
-     - extracted core
-     - A, load_edge
-   * - Offset after a 70 to 5 mV edge ramped over 10 us, blank as above
-     - every corner
-     - +-50 uV
-     - -3.56 uV at ff_hot (-1.58 uV at tt, -1.72 uV at ss_cold)
-     - extracted core
-     - A, load_edge
-   * - Correct steps skipped by blank over the falling edge
-     - every corner
-     - 1
-     - 1
-     - extracted core
-     - A, load_edge
-   * - Offset after the ramped 5 to 70 mV edge with blank low
-     - every corner
-     - +-50 uV
-     - -1280.9 uV at ss_cold, not met (-968.5 uV at tt, -746.3 uV at ff_hot)
-     - extracted core
-     - A, load_edge
-   * - Correct steps skipped over the ramped edge with blank low
-     - every corner
-     - 0
-     - 0
-     - extracted core
-     - A, load_edge
-   * - Model against transistors on residual offset, over the physical hold
-       cases of at least 5 uV
-     - every corner, at least three cases
-     - at most 15 uV
-     - 8.81 uV at ss_cold (1.15 uV at tt, 3.66 uV at ff_hot)
-     - model against extracted core
-     - A, model
-   * - Model against transistors on the edge case
-     - every corner
-     - +-3 uV
-     - 0.88 uV at ss_cold (0.21 uV at tt, 0.08 uV at ff_hot)
-     - model against extracted core
-     - A, model
-   * - Model: OP2's finite-gain residual, OP1 and OP2 offsets 9 mV apart
-     - tt
-     - +-8 uV (its share of the residual budget)
-     - -4.38 uV
-     - model
-     - A, model
-   * - Sequencer bench against its reference model, errors
-     - Icarus, fixed seed
-     - 0
-     - 0
-     - RTL
-     - A, seq_bench
-   * - Outputs unknown after reset
-     - Icarus
-     - 0
-     - 0
-     - RTL
-     - A, seq_reset
-   * - Setup and hold slack, slow Liberty corner, 5 % derate
-     - sky130_fd_sc_hd, 1 MHz
-     - at least 0 ns
-     - 297.34 ns and 0.83 ns
-     - routed layout
-     - A, seq_flow
-   * - Setup and hold slack, fast Liberty corner, 5 % derate
-     - sky130_fd_sc_hd, 1 MHz
-     - at least 0 ns
-     - 298.87 ns and 0.10 ns
-     - routed layout
-     - A, seq_flow
-   * - Routing violations
-     -
-     - 0
-     - 0
-     - routed layout
-     - A, seq_flow
+The row of run B is given below, written in the same way.
+
+.. include:: results_az_core.rst
 
 The noise row is the amplify-phase density from ``.noise``, as the
 specification states. ngspice has no periodic noise analysis, and devices are

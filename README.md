@@ -48,7 +48,7 @@ subcircuit in `ip/`, except the divider, which `tools/gen_fbnet.py` types out.
 | `insw` | `ip/insw.spice` | OP2 input selector, two transmission gates with dummies |
 | `fbnet` | `ip/fbnet.spice` | gain-of-20 divider, 20 matched 10 kohm res_high_po units |
 | `bias` | `ip/bias.spice` | constant-gm reference with start-up, two 2 uA sinks, vref |
-| `stayzero` | `ip/stayzero.spice` | top level of the analog blocks |
+| `stayzero` | `ip/stayzero.spice` | top level of the analog blocks: the bias and `stayzero_blocks`, which wires every other block and holds the estimated wire loads between them |
 | `az_sequencer` | `rtl/az_sequencer.sv` | frame sequencer, run in ngspice through d_cosim and Verilator |
 
 The top level `stayzero` has the ports given in the table below.
@@ -60,6 +60,21 @@ The top level `stayzero` has the ports given in the table below.
 | `out` | output | 20 times the shunt voltage, 0.1 to 1.4 V into 10 pF |
 | `short2`, `null2`, `sense1`, `corr1` | input | switch controls from the sequencer, high closes |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
+
+Every bench includes `ip/stayzero.inc`, which includes each block's netlist and
+the top level, and instantiates `stayzero` or `stayzero_blocks`. The latter
+has the ports of `stayzero` and those given in the table below, which
+`stayzero` ties together and the benches break or drive.
+
+| Port | In `stayzero` | Function |
+|---|---|---|
+| `op1_inp` | `inp` | OP1's non-inverting input, behind the hold bench's offset source |
+| `fb` | internal | divider tap and OP1's inverting input |
+| `op1_out` | `out` | OP1's output, before the divider and the load |
+| `adjin` | `out2` | OP1's hold input |
+| `out2` | `out2` | OP2's output |
+| `hold2_in` | `out2` | OP2's hold input |
+| `vref`, `ib1`, `ib2` | from the bias | vref and the two sink currents |
 
 The sequencer has the ports given in the table below. Its full timing and the
 load driver's contract are in `doc/datasheet.rst`, section 6.
@@ -114,37 +129,40 @@ wire loads, because LVS refuses ideal elements.
 
 ## 2 Results
 
-The figures below were made by the run `signoff run signoff/stayzero.toml` at
-the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, poly and MIM high) and
-ff_hot (ff, 1.9 V, 125 C, poly and MIM low), at vin = 5 and 70 mV. Every bench
-that holds the core simulates the capacitance-only extraction of the drawn
-`az_core` and `hold` cells, with the other blocks (op2, insw, fbnet, bias) from
-their SPICE netlists and estimated wire loads between the blocks. That source
-is called extracted core below, although `signoff` labels such a mixed netlist
-schematic. Mismatch rows use fixed seeds. The worst value over corners, inputs
+The tables below are written by `make results` (`tools/results.py`) from the
+report of one whole `signoff run` of each configuration (`report.json` under
+`build/signoff/`), and name the commit at which that run was made. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, poly and MIM high) and ff_hot
+(ff, 1.9 V, 125 C, poly and MIM low). Every bench that holds the core
+simulates the capacitance-only extraction of the drawn `az_core` and `hold`
+cells, with the other blocks (op2, insw, fbnet, bias) from their SPICE
+netlists and the estimated wire loads of `ip/stayzero.spice` between the
+blocks. Mismatch rows use fixed seeds. The worst value over corners, inputs
 and samples is given.
 
-| Row | Limit | Worst | Where | Bench | Source |
+<!-- results stayzero begin -->
+Written by `tools/results.py` from the test report `tests/cases/results/runs/stayzero/report.json`, which no sign-off run of the design wrote.
+
+| Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
-| Offset after auto-zero, worst over the hold interval, 3 sigma of 10 samples | +-50 uV | 13.9 uV | ss_cold, 70 mV | hold | extracted core |
-| Offset drift over one hold interval, ff_hot, 3 sigma of 10 samples | +-20 uV | 0.25 uV | ff_hot, 5 mV | hold | extracted core |
-| Closed-loop -3 dB bandwidth, gain 20 into 10 pF | at least 200 kHz | 1314 kHz | ss_cold, 5 mV | ac | extracted core |
-| Phase margin, signal loop | at least 50 deg | 59.9 deg | ff_hot, 70 mV | loop_signal | extracted core |
-| Phase margin, null OP2 loop | at least 50 deg | 81.1 deg | ff_hot | loop_null2 | extracted core |
-| Phase margin, correct OP1 loop | at least 50 deg | 62.9 deg | ff_hot | loop_null1 | extracted core |
-| Input noise at 10 kHz, amplify phase, estimate from .noise | at most 60 nV/rtHz | 43.2 nV/rtHz | ff_hot | noise | extracted core |
-| Whole circuit, offset after the third cycle, tt, 2 samples | +-50 uV | 1.97 uV | tt, 70 mV | system | extracted core |
-| Whole circuit, offset after the third cycle, every corner, 2 samples | +-50 uV | 4.44 uV | ff_hot, 5 mV | system | extracted core |
-| Whole circuit, offset before nulling (printed only) | none | -296 to 2472 uV | | system | extracted core |
-| Offset at tt, stretch goal (printed only) | +-15 uV | 1.97 uV | tt, 70 mV | system | extracted core |
-| Supply current, tt, mean over one frame | at most 150 uA | 75.5 uA | tt, 5 mV | system | extracted core |
-| Bias start-up from a 10 us supply ramp, to 2 % | at most 20 us | 14.2 us | ss_cold | startup | extracted core (bias loaded by the core and OP2) |
-| Model against transistors on residual offset, physical hold cases of at least 5 uV | at most 15 uV | 8.81 uV | ss_cold | model | model against extracted core |
-| Sequencer bench against its reference model | 0 errors | 0 | | seq_bench | RTL, Icarus |
-| Outputs unknown after reset | 0 | 0 | | seq_reset | RTL, Icarus |
-| Setup and hold slack, slow Liberty corner (ss, 100 C, 1.60 V), 5 % derate | at least 0 ns | 297.34 and 0.83 ns | | seq_flow | routed sky130_fd_sc_hd |
-| Setup and hold slack, fast Liberty corner (ff, -40 C, 1.95 V), 5 % derate | at least 0 ns | 298.87 and 0.10 ns | | seq_flow | routed sky130_fd_sc_hd |
-| Routing violations | 0 | 0 | | seq_flow | routed sky130_fd_sc_hd |
+| Offset after auto-zero, 3 sigma (`offset_after_az`) | +-50 uV | 13.9 uV | ss_cold vin=0.07 | met | hold |
+| Phase margin, signal loop (`pm_signal`) | at least 50 deg | 59.91 deg | ff_hot vin=0.07 | met | loop_signal |
+| Offset at tt, stretch goal (`offset_stretch`) | +-15 uV | 1.97 uV | tt vin=0.07 | stretch, met | system |
+| Offset after a load step before corr1 opens (`hold_load_step`) | +-50 uV | -18862 uV | tt vin=0.005 vstep=0.065 | not met, pending | hold |
+| Correct OP1 loop negative at DC (`null1_sense`) | at least 1 | 1 | tt | met | loop_null1 |
+
+The same run printed the figures below, which no row bounds.
+
+| Figure | Values | Bench |
+|---|---|---|
+| Closed-loop gain at 10 Hz (`gain_10hz`) | 19.9996 at tt, 19.993 at ss_cold | ac |
+| Supply current, mean over one frame (`idd_ua`) | 68.4 to 75.5 uA at tt, 113.8 uA at ff_hot | system |
+| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 6.1 to 77.4 mV at tt, 4.5 mV at ff_hot | system |
+| `ready` rises at, with `rst_n` released at 2 us (`ready_us`) | 100.5 us at tt, 100.5 us at ff_hot | system |
+| Bias current of the OP1 sink (`ib1_ua`) | 2 uA at tt, 1.34 uA at ss_cold | startup |
+| Bias current of the OP2 sink (`ib2_ua`) | 2 uA at tt, 1.34 uA at ss_cold | startup |
+| vref (`vref_v`) | 0.397 V at tt, 0.375 V at ss_cold | startup |
+<!-- results stayzero end -->
 
 The noise row is the amplify-phase density from `.noise`, as the specification
 states. ngspice has no periodic noise analysis, so the folded sampling noise of
@@ -152,52 +170,17 @@ the clocked circuit is the model's estimate: 308 to 406 nV/rtHz at 10 kHz, and
 311 to 408 nV/rtHz in total. The model's error budget is `doc/error_budget.rst`,
 and the datasheet is `doc/datasheet.rst`.
 
-The same run prints the figures below, which no row of the specification
-bounds.
+The drawn core alone is judged by `signoff run signoff/az_core.toml`. Its
+bench is the hold bench, with the core as drawn and extracted and the other
+blocks from their netlists.
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 6.1 to 77.4 mV | 9.5 to 72.7 mV | 4.5 to 86.7 mV | system |
-| Supply current, mean over one frame (`idd_ua`) | 68.4 to 75.5 uA | 43.9 to 50.4 uA | 113.8 to 122.2 uA | system |
-| `ready` rises at (`ready_us`), reset released at 2 us | 100.5 us | 100.5 us | 100.5 us | system |
-| Bias current of each sink (`ib1_ua`, `ib2_ua`) | 2.00 uA | 1.34 uA | 3.18 uA | startup |
-| vref (`vref_v`) | 0.397 V | 0.375 V | 0.419 V | startup |
+<!-- results az_core begin -->
+Written by `tools/results.py` from the test report `tests/cases/results/runs/az_core/report.json`, which no sign-off run of the design wrote.
 
-The project adds the rows below from the design reviews
-(`doc/design_review.rst`), from the same run.
-
-| Row | Limit | Worst | Where | Bench | Source |
+| Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
-| OP1's DC gain in service at 0.1 V out, divider and 10 pF on its output (`op1_gain_low`) | at least 100 dB | 94.7 dB, not met (106.9 at tt, 109.7 at ss_cold) | ff_hot | gain | extracted core |
-| The same at 1.4 V out (`op1_gain_high`) | at least 100 dB | 110.6 dB | ff_hot | gain | extracted core |
-| Null OP2, correct OP1 and vref loops negative at DC (`dc_loop_sign`) | 1 | 1 | every corner | loop_null2, loop_null1, loop_vref | extracted core |
-| Phase margin, correct OP1 loop with the shunt at 70 mV (`pm_null1_high`) | at least 50 deg | 64.0 deg | ss_cold | loop_null1 | extracted core |
-| Phase margin of the vref buffer, loaded by both holds, either hold closed | at least 50 deg | 62.3 deg | ff_hot | loop_vref | extracted core |
-| Offset with a 9 mV threshold shift on one OP2 input device | +-50 uV | 2.2 uV | ss_cold, 5 mV | hold | extracted core |
-| Offset with OP1 and OP2 offsets 9 mV apart | +-50 uV | -13.1 uV | ss_cold, 5 mV | hold | extracted core |
-| The same at ff, 125 C, 1.7 V | +-50 uV | -23.6 uV | ff_hot at 1.7 V, 5 mV | hold | extracted core |
-| Offset with OP2's output pulled to either rail over the hold interval | +-50 uV | 0.85 uV | ff_hot, 5 mV | hold | extracted core |
-| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens, every corner | +-50 uV | 8.12 uV (6.17 at tt, 5.99 at ss_cold) | ff_hot | hold | extracted core |
-| Change of OP1's hold across that edge, referred to the input (`edge_coupling`) | +-5 uV | -0.21 uV | tt | hold | extracted core |
-| Offset after a 5 to 70 mV load step 0.5 us before corr1 opens | +-50 uV | -18.9 mV, not met | tt | hold | extracted core |
-| Offset over the next frame's hold interval after that step, blank low | +-50 uV | -43.0 uV | ss_cold | load_edge | extracted core |
-| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank over it | +-50 uV | 4.39 uV | ff_hot | load_edge | extracted core |
-| Correct steps skipped by blank over that edge | 1 | 1 | every corner | load_edge | extracted core |
-| The same edge as a 1 ns step | +-50 uV | 4.39 uV | ff_hot | load_edge | extracted core |
-| The ramped edge from 70 to 5 mV, blank over it (`load_edge_fall`) | +-50 uV | -3.56 uV | ff_hot | load_edge | extracted core |
-| Correct steps skipped by blank over the falling edge | 1 | 1 | every corner | load_edge | extracted core |
-| The ramped 5 to 70 mV edge with blank low, through a correct step | +-50 uV | -1281 uV, not met (expected) | ss_cold | load_edge | extracted core |
-| Correct steps skipped over that edge with blank low | 0 | 0 | every corner | load_edge | extracted core |
-| Model against transistors on the edge case of the hold bench (`model_edge`) | +-3 uV | 0.88 uV | ss_cold | model | model against extracted core |
-| Model: OP2's finite-gain residual, 9 mV offset difference, against its budget share | +-8 uV | -4.38 uV | tt | model | model |
-
-The drawn core alone is judged by `signoff run signoff/az_core.toml`, whose row
-is given below. Its bench is the hold bench, with the core as drawn and
-extracted and the other blocks from their netlists.
-
-| Row | Limit | Worst | Where | Bench | Source |
-|---|---|---|---|---|---|
-| Offset of the drawn core after one correct-and-hold frame, 3 sigma of 10 samples | +-50 uV | -9.44 uV | ss_cold, 5 mV | hold | extracted core |
+| Offset of the drawn core, 3 sigma (`core_offset`) | +-50 uV | -9.44 uV | tt vin=0.005 | met | hold |
+<!-- results az_core end -->
 
 The block benches were also run once at six crossings of the specification's
 ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row is
@@ -257,16 +240,16 @@ below.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `hold` | the blocks of stayzero, wired as in it with a series source for OP1's offset case, and bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold, and for a run with an edge after corr1 opens a DC sweep of OP1's adjust pair | `offset_uv`, `drift_uv`, `edge_coupling_uv`, `adjust_ratio` |
-| `ac` | az_core, fbnet, 10 pF, bias, amplify phase | `bw_khz` |
+| `hold` | stayzero_blocks and bias, with a series source at `op1_inp` for OP1's offset case, and bench controls: null OP2, one correct step, then a measured frame of null OP2, sense, correct and 27.5 us of hold, and for a run with an edge after corr1 opens a DC sweep of OP1's adjust pair | `offset_uv`, `drift_uv`, `edge_coupling_uv`, `adjust_ratio` |
+| `ac` | stayzero_blocks, bias, 10 pF, amplify phase with OP2 resting in its null step | `bw_khz`, `gain_10hz` |
 | `gain` | as ac, the shunt stepped 1 mV either side of its level at DC | `a1_db`, `out_v` |
 | `loop_signal` | as ac, loop broken at OP1's output | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
-| `loop_null2` | op2, hold, insw, bias, az_core in the null OP2 step | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
-| `loop_null1` | op2, insw, az_core, fbnet, bias in the correct OP1 step, shunt at `vin` (5 mV unless set) | `pm_deg`, `ugf_khz`, `dc_loop_sign`, `out_v` |
-| `loop_vref` | bias with its vref buffer broken at its output, loaded by az_core's hold and OP2's hold, either hold closed | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
+| `loop_null2` | stayzero_blocks and bias in the null OP2 step, loop broken at OP2's hold input | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
+| `loop_null1` | stayzero_blocks and bias in the correct OP1 step, loop broken at `adjin`, shunt at `vin` (5 mV unless set) | `pm_deg`, `ugf_khz`, `dc_loop_sign`, `out_v` |
+| `loop_vref` | bias with its vref buffer broken at its output, loaded by stayzero_blocks, either hold closed | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
 | `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
-| `startup` | bias from a 10 us supply ramp, every node at zero, loaded by az_core with fbnet and 10 pF, and by OP2 with its hold, both holds open as in reset | `settle_us`, `ib1_ua`, `ib2_ua`, `vref_v` |
+| `startup` | bias from a 10 us supply ramp, every node at zero, loaded by stayzero_blocks and 10 pF, both holds open as in reset and OP2's inputs shorted | `settle_us`, `ib1_ua`, `ib2_ua`, `vref_v` |
 | `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us` |
 | `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and nine transistor hold cases | `agreement_uv`, `cases_compared`, `model_edge_uv`, `model_*` (model figures) |
 | `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
