@@ -2,13 +2,7 @@
 *------------------------------------------------------------------------------
 * hold.sp  residual offset and drift over one hold interval
 *------------------------------------------------------------------------------
-.include ../ip/bias.spice
-.include ../ip/op1.spice
-.include ../ip/hold.spice
-.include ../ip/az_core.spice
-.include ../ip/fbnet.spice
-.include ../ip/insw.spice
-.include ../ip/op2.spice
+.include ../ip/stayzero.inc
 
 .param vin=0.005
 .param vstep=0 tstep=46.5u
@@ -32,25 +26,10 @@ csource inp 0 1p
 * name. OP2 and the input selector still see the shunt node itself.
 vos1 core_inp inp {vos1}
 
-xbias  ib1 ib2 vref vdd 0 bias
-xcore  core_inp fb out out2 vref corr1 ib1 vdd 0 az_core
-xfb    out fb 0 0 fbnet
-xsel   inp fb inn2 short2 sense1 vdd 0 insw
-xop2   inp inn2 out2 hold2p hold2n ib2 vdd 0 op2
-xhold2 out2 vref null2 hold2p hold2n vdd 0 hold
-cload  out 0 10p
-
-* estimated wire loads between blocks, as in stayzero
-cw_inp    inp    0 20f
-cw_out    out    0 10f
-cw_fb     fb     0 20f
-cw_out2   out2   0 30f
-cw_vref   vref   0 40f
-cw_inn2   inn2   0 10f
-cw_ib1    ib1    0 15f
-cw_ib2    ib2    0 15f
-cw_hold2p hold2p 0 8f
-cw_hold2n hold2n 0 8f
+xbias ib1 ib2 vref vdd 0 bias
+xdut  inp core_inp fb out out 0 out2 out2 out2 vref ib1 ib2 short2 null2 sense1 corr1 vdd 0
++ stayzero_blocks
+cload out 0 10p
 
 * For the rail cases OP2's output is pulled towards one rail over the measured
 * hold interval, harder than its 12 uA output stage can resist.
@@ -98,15 +77,15 @@ set wr_vecnames
 * device's own delvto, which already holds its corner and mismatch.
 let shift2 = @vdvt2[dc]
 if shift2 <> 0
-  let shifted2 = @m.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto] + shift2
-  alter @m.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
+  let shifted2 = @m.xdut.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto] + shift2
+  alter @m.xdut.xop2.xinp.msky130_fd_pr__pfet_01v8[delvto] = $&shifted2
 end
 
-save v(inp) v(fb) v(corr1) v(xcore.holdp) v(xcore.holdn)
+save v(inp) v(fb) v(corr1) v(xdut.xcore.holdp) v(xdut.xcore.holdn)
 tran 5n 74.2u
 let verr = v(inp) - v(fb)
 let corr1 = v(corr1)
-let vhold = v(xcore.holdp) - v(xcore.holdn)
+let vhold = v(xdut.xcore.holdp) - v(xdut.xcore.holdn)
 wrdata hold.dat verr corr1 vhold
 echo "delay $&window_delay" > window.txt
 echo "period 1e-6" >> window.txt
@@ -115,14 +94,14 @@ echo "period 1e-6" >> window.txt
 if edge_step <> 0
   echo "edge $&edge_time" >> window.txt
   let last = length(vhold) - 1
-  let low = v(xcore.holdp)[last] - 5m
-  let high = v(xcore.holdp)[last] + 5m
+  let low = v(xdut.xcore.holdp)[last] - 5m
+  let high = v(xdut.xcore.holdp)[last] + 5m
   set low = "$&low"
   set high = "$&high"
   destroy all
   alter rprobe = 1
   dc vprobe $low $high 5m
-  let vhold = v(xcore.holdp) - v(xcore.holdn)
+  let vhold = v(xdut.xcore.holdp) - v(xdut.xcore.holdn)
   let verr = v(inp) - v(fb)
   wrdata k1.dat vhold verr
 end

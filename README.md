@@ -228,7 +228,9 @@ at one corner runs with `make typical BENCH=hold` (also `slow`, `fast` and
 `mismatch`). `make seq_bench`, `make seq_reset` and `make seq_flow` run the
 sequencer's bench, reset test and flow alone. `make crossings` runs each block's shortest bench at six crossings
 of the specification's ranges on the schematic, outside CI, and writes
-`doc/crossings.rst`.
+`doc/crossings.rst`. After whole runs, `make results` writes the results tables
+of section 2 and `doc/results_stayzero.rst` and `doc/results_az_core.rst` from
+`build/signoff/stayzero/report.json` and `build/signoff/az_core/report.json`.
 
 ## 4 Verification
 
