@@ -188,6 +188,70 @@ faults check saw an error and no failing row. A loop whose gain never reaches
 unity cannot null, whatever its sign at DC, so its margin is now reported as
 -180 degrees (``tools/measure.py``, with a test of such a collapsed loop).
 
+5.6 Wire loads copied into every bench
+--------------------------------------
+
+The hold, loop_null1, loop_null2 and loop_vref benches wired the blocks of
+``stayzero`` again, each with its own copy of the wire loads, and the copies had
+drifted apart (10, 4, 6 and 6 loads), while ac, gain, noise, loop_signal and
+startup held OP2 with its inputs tied together and no input selector. The
+blocks other than the bias, with every wire load, are now the subcircuit
+``stayzero_blocks`` in ``ip/stayzero.spice``, whose extra ports are the nets that
+the benches break or drive. ``stayzero`` and every bench instantiate it, and
+every deck includes only ``ip/stayzero.inc``. The amplify-phase benches keep
+OP2 in its null step with the input selector on ``inp``, so that its hold has a
+DC path.
+
+Each changed bench was run at tt before and after the change (``signoff sim
+signoff/stayzero.toml BENCH --corner tt -j 1``, extracted core) and moved as
+given in the table below. The hold bench already held every load. Every other
+figure of these benches, ``loop_null2`` included (81.239 deg), agreed to the
+digits printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench, figure
+     - Before
+     - After
+   * - ac, ``bw_khz`` at 5 and 70 mV
+     - 1658.5 and 2048.8
+     - 1662.3 and 2050.9
+   * - ac, ``gain_10hz`` at 5 and 70 mV
+     - 19.9983 and 19.9996
+     - 19.9983 and 19.9996
+   * - loop_signal, ``pm_deg`` at 5 and 70 mV
+     - 68.798 and 63.208
+     - 68.719 and 63.116
+   * - loop_null1, ``pm_deg`` at 5 and 70 mV
+     - 63.570 and 65.224
+     - 63.569 and 65.223
+   * - loop_vref, ``pm_deg`` with hold 1 and hold 2 closed
+     - 64.163 and 64.194
+     - 64.163 and 64.183
+   * - noise, ``vn_10k_nv``
+     - 42.417
+     - 42.418
+   * - startup, ``settle_us``
+     - 12.067
+     - 12.075
+   * - hold, ``hold_op2_9mv`` (uV)
+     - 4.6045
+     - 4.6021
+   * - hold, ``offset_after_az``, 3 sigma of 10 samples (uV)
+     - -4.7853
+     - -4.7836
+
+The 20 fF on ``fb`` and the off switch of the input selector lower the
+divider's feedback at high frequency, which raises the closed-loop bandwidth
+by 0.2 % and takes 0.1 deg from the signal loop's margin. ``gain`` gave 106.92
+and 119.62 dB before and after. The hold bench reaches OP2's input device as
+``xdut.xop2.xinp`` now, and ``hold_op2_9mv`` shows that the shift still lands.
+The system bench, whose ``stayzero`` holds the same loads as before, printed
+the same figures for both samples at tt and 5 mV (``--samples 2 --at
+vin=0.005``). load_edge changed only its include line and was not run.
+
 6 Margins at corners and crossings
 ==================================
 
