@@ -205,6 +205,15 @@ def test_run_of_a_changed_file_names_no_commit(repo):
         results.run_commit(report, repo)
 
 
+def test_input_named_through_a_bench_folder_is_compared(repo):
+    digest = hashlib.sha256(b"* op1\n").hexdigest()
+    report = {"inputs": {"benches/../ip/op1.spice": digest}}
+    assert results.run_commit(report, repo) == git(repo, "rev-parse", "HEAD")
+    report["inputs"]["benches/../ip/op1.spice"] = hashlib.sha256(b"* op1, changed\n").hexdigest()
+    with pytest.raises(ResultsError):
+        results.run_commit(report, repo)
+
+
 def test_run_with_no_tracked_input_names_no_commit(repo):
     with pytest.raises(ResultsError):
         results.run_commit({"inputs": {}}, repo)

@@ -22,6 +22,7 @@ import hashlib
 import json
 import math
 import pathlib
+import posixpath
 import re
 import subprocess
 import sys
@@ -124,7 +125,8 @@ def git(root, *words):
 def run_commit(report, root, rev="HEAD"):
     """The commit whose tracked inputs of the run have the report's hashes."""
     commit = git(root, "rev-parse", "--verify", f"{rev}^{{commit}}").decode().strip()
-    inputs = report.get("inputs") or {}
+    # signoff names a bench's includes as written, such as benches/../ip/op1.spice
+    inputs = {posixpath.normpath(path): digest for path, digest in (report.get("inputs") or {}).items()}
     tracked = set(git(root, "ls-tree", "-r", "--name-only", commit).decode().splitlines())
     compared = [path for path in sorted(inputs) if path in tracked]
     if not compared:
