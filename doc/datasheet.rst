@@ -224,7 +224,7 @@ design. The plots are drawn from the run folders of run A by
 
 The electrical characteristics of run A are given below. They are written by
 ``make results`` (``tools/results.py``) from the run's ``report.json`` and its
-run folders, which also give the commit at which the run was made.
+run folders, and name the commit whose files the run read.
 
 .. include:: results_stayzero.rst
 

@@ -282,7 +282,7 @@ def lead(name, report, commit, source):
     verdict = report.get("verdict", "unknown")
     left = report.get("not_run") or []
     words = f"verdict {verdict}" + (f", with {', '.join(left)} not run" if left else "")
-    return (f"from the report of ``signoff run signoff/{name}.toml`` made at commit "
+    return (f"from the report of ``signoff run signoff/{name}.toml`` on the files of commit "
             f"``{commit[:12]}`` ({words})")
 
 

@@ -131,7 +131,7 @@ wire loads, because LVS refuses ideal elements.
 
 The tables below are written by `make results` (`tools/results.py`) from the
 report of one whole `signoff run` of each configuration (`report.json` under
-`build/signoff/`), and name the commit at which that run was made. The corners
+`build/signoff/`), and name the commit whose files that run read. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, poly and MIM high) and ff_hot
 (ff, 1.9 V, 125 C, poly and MIM low). Every bench that holds the core
 simulates the capacitance-only extraction of the drawn `az_core` and `hold`
@@ -175,11 +175,11 @@ bench is the hold bench, with the core as drawn and extracted and the other
 blocks from their netlists.
 
 <!-- results az_core begin -->
-Written by `tools/results.py` from the test report `tests/cases/results/runs/az_core/report.json`, which no sign-off run of the design wrote.
+Written by `tools/results.py` from the report of `signoff run signoff/az_core.toml` on the files of commit `64e746b20090` (verdict PARTIAL, with lock, drc, lvs, pex, lef, rebuilt, goals, faults not run).
 
 | Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
-| Offset of the drawn core, 3 sigma (`core_offset`) | +-50 uV | -9.44 uV | tt vin=0.005 | met | hold |
+| Input offset after one correct-and-hold frame of the drawn core, 3 sigma (`core_offset`) | +-50 uV | -9.438 uV | ss_cold vin=0.005, 3sigma of 10 samples | met | hold |
 <!-- results az_core end -->
 
 The block benches were also run once at six crossings of the specification's
