@@ -58,6 +58,26 @@ class DeckError(Exception):
     pass
 
 
+def wire_loads(nodes, tag="", names=None):
+    """Wire loads of stayzero_blocks for nodes, one line each, to ground.
+
+    The values come from the top level, where they are written once. names
+    maps a top-level node to the deck's own name for it.
+    """
+    text = (pathlib.Path(__file__).resolve().parents[1] / "ip" / TOP_LEVEL).read_text()
+    block = re.search(r"^\.subckt\s+stayzero_blocks\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise DeckError(f"{TOP_LEVEL}: no stayzero_blocks")
+    loads = dict(re.findall(r"^cw_\S+\s+(\S+)\s+vss\s+(\S+)", block.group(1), re.MULTILINE))
+    lines = []
+    for node in nodes:
+        if node not in loads:
+            raise DeckError(f"{TOP_LEVEL}: no wire load on {node}")
+        name = (names or {}).get(node, node)
+        lines.append(f"cw_{name}{tag} {name}{tag} 0 {loads[node]}")
+    return "\n".join(lines)
+
+
 def head(title, header, netlist):
     return f"* {title}\n.include {header}\n.include {netlist}\n"
 
@@ -216,7 +236,7 @@ def null_op2(header, netlist, vin, shifts, sweep):
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
 vdiff   inp inn2 0
 xop2    inp inn2 out2 out2 vref ib2 vdd 0 op2
-cw_out2 out2 0 30f
+{wire_loads(["out2"])}
 
 .control
 set wr_singlescale
@@ -259,7 +279,7 @@ vadj    adjp 0 0.4
 rtop    out2 inn2 {DIVIDER_TOP:.0e}
 rbottom inn2 bottom {DIVIDER_BOTTOM:.0e}
 vbot    bottom 0 0
-cw_out2 out2 0 30f
+{wire_loads(["out2"])}
 
 .control
 set wr_singlescale
@@ -295,10 +315,7 @@ def hold_alone(header, netlist, drives):
             f"vdiff{tag}    inp{tag} inn2{tag} {offset:.6e}",
             f"xop2{tag}     inp{tag} inn2{tag} out2{tag} holdp{tag} holdn{tag} ib2{tag} vdd 0 op2",
             f"xhold{tag}    out2{tag} vref{tag} ctl holdp{tag} holdn{tag} vdd 0 hold",
-            f"cw_out2{tag}  out2{tag} 0 30f",
-            f"cw_vref{tag}  vref{tag} 0 40f",
-            f"cw_holdp{tag} holdp{tag} 0 8f",
-            f"cw_holdn{tag} holdn{tag} 0 8f",
+            wire_loads(["out2", "vref", "hold2p", "hold2n"], tag, {"hold2p": "holdp", "hold2n": "holdn"}),
             "",
         ]
         saves += [f"v(holdp{tag})", f"v(holdn{tag})"]
@@ -376,15 +393,8 @@ cload   out 0 10p
 xsel    inp fb inn2 short2 sense1 vdd 0 insw
 xop2    inp inn2 out2 vref vref ib2 vdd 0 op2
 
-* wire loads as in the hold bench
-cw_inp  inp  0 20f
-cw_out  out  0 10f
-cw_fb   fb   0 20f
-cw_out2 out2 0 30f
-cw_vref vref 0 40f
-cw_inn2 inn2 0 10f
-cw_ib1  ib1  0 15f
-cw_ib2  ib2  0 15f
+* wire loads of the top level
+{wire_loads(["inp", "out", "fb", "out2", "vref", "inn2", "ib1", "ib2"])}
 
 * hold closed onto its trim, selector from sense to short
 vadjin  adjin    0 {trim:.6f}
@@ -432,7 +442,7 @@ xop2    inp inn2 out2 holdp holdn ib2 vdd 0 op2
 xhold   out2 vref null2 holdp holdn vdd 0 hold
 vnull2  null2_d 0 {{vdd}}
 rnull2  null2_d null2 1k
-cw_out2 out2 0 30f
+{wire_loads(["out2"])}
 
 .control
 set wr_singlescale

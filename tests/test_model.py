@@ -412,6 +412,30 @@ def test_project_deck_without_an_end_fails():
         decks.project_deck(CASES / "no_end.sp", "h", "n", {})
 
 
+def test_wire_loads_come_from_the_top_level():
+    top = (ROOT / "ip" / "stayzero.spice").read_text()
+    for line in decks.wire_loads(["inp", "fb", "out2", "inn2"]).splitlines():
+        name, node, ground, value = line.split()
+        assert ground == "0"
+        assert f"{name} {node} vss {value}" in " ".join(top.split())
+
+
+def test_wire_loads_take_a_tag_and_the_deck_names():
+    lines = decks.wire_loads(["hold2p", "out2"], "_3", {"hold2p": "holdp"}).splitlines()
+    assert lines[0].startswith("cw_holdp_3 holdp_3 0 ")
+    assert lines[1].startswith("cw_out2_3 out2_3 0 ")
+
+
+def test_wire_load_of_an_unknown_node_fails():
+    with pytest.raises(decks.DeckError):
+        decks.wire_loads(["nowhere"])
+
+
+def test_selector_kick_carries_the_top_level_loads():
+    text = decks.selector_kick("h", "n", 0.005, 0.4)
+    assert decks.wire_loads(["inp", "out", "fb", "out2", "vref", "inn2", "ib1", "ib2"]) in text
+
+
 def test_bench_without_its_netlist_exits_non_zero(tmp_path):
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8")
