@@ -253,6 +253,23 @@ The system bench, whose ``stayzero`` holds the same loads as before, printed
 the same figures for both samples at tt and 5 mV (``--samples 2 --at
 vin=0.005``). load_edge changed only its include line and was not run.
 
+The hold bench held the same elements as before in another order, and its
+figures moved by up to 2.4 nV, which is the solver's rounding and not a change
+of the circuit.
+
+5.7 Figures moved by renamed nets
+---------------------------------
+
+The nets and devices of OP2, the hold network, the input selector and the bias
+were given whole-word names, with the hold's layout script following, and a
+comparison of the devices, sizes and connections of every subcircuit against
+the netlists before showed no other change. The hold bench still moved by up
+to 3 nV at tt (``hold_op2_9mv`` 4.60457 to 4.60449 uV, ``offset_after_az``
+-4.7830 to -4.7853 uV), because the extracted netlist lists its wire
+capacitors sorted by net name, and the new order changes the solver's
+rounding. Putting the capacitor lines of the new extraction back in the old
+order gave the old figure to 0.1 nV. loop_null2 and noise gave identical data.
+
 6 Margins at corners and crossings
 ==================================
 
