@@ -45,8 +45,20 @@ def test_rows_of_a_small_report(case):
     assert rows["offset_stretch"][3] == "stretch, met"
     assert rows["hold_load_step"] == ["+-50 uV", "-18862 uV", "tt vin=0.005 vstep=0.065", "not met, pending", "hold"]
     assert rows["null1_sense"][:2] == ["at least 1", "1"]
-    assert list(rows) == ["offset_after_az", "pm_signal", "offset_stretch", "hold_load_step", "null1_sense"]
+    assert list(rows) == ["offset_after_az", "pm_signal", "offset_stretch", "hold_load_step", "null1_sense",
+                          "offset_before", "seq_bench"]
     assert "-9.44 to 13.9 uV, 6 values" in text
+
+
+def test_stretch_row_without_a_limit_is_printed_only(case):
+    _, rows = rows_of(case)
+    assert rows["offset_before"][:4] == ["none", "160.2 uV", "tt vin=0.005 sample 1", "printed only"]
+
+
+def test_command_that_simulates_no_corner_names_none(case):
+    _, rows = rows_of(case)
+    assert rows["seq_bench"] == ["at most 0", "0", "no corner", "met", "seq_bench"]
+    assert rows["null1_sense"][2] == "tt"
 
 
 def test_printed_figures_by_corner(case):

@@ -189,6 +189,15 @@ def row_text(report, name, stretch):
     return item["status"], item.get("text", "")
 
 
+def cornerless(report):
+    """Benches that the run names as commands that simulate no corner."""
+    for note in report["checks"]["spec"].get("notes", []):
+        found = re.match(r"commands that simulate no corner: (.*)$", note)
+        if found:
+            return set(re.findall(r"(?:^|\), )(\w+) \(", found.group(1)))
+    return set()
+
+
 def result(report, row, pending, config):
     """Worst value, where, spread and status of one row."""
     name = row["name"]
@@ -207,10 +216,10 @@ def result(report, row, pending, config):
     spread = ""
     if found["count"]:
         spread = f"{number(found['least'])} to {number(found['greatest'])}{unit}, {found['count']} values"
-    if row.get("stretch"):
-        words = "stretch, " + ("met" if status.startswith("met") else "not met")
-    elif limit(row) == "none":
+    if limit(row) == "none":
         words = "printed only"
+    elif row.get("stretch"):
+        words = "stretch, " + ("met" if status.startswith("met") else "not met")
     elif status == "pass":
         words = "met"
     else:
@@ -221,7 +230,7 @@ def result(report, row, pending, config):
         "about": row.get("about", name),
         "limit": limit(row),
         "worst": f"{number(value)}{unit}",
-        "where": found["where"],
+        "where": "no corner" if row["figure"].split(".")[0] in cornerless(report) else found["where"],
         "spread": spread,
         "status": words,
         "bench": row["figure"].split(".")[0],

@@ -23,3 +23,16 @@ name   = "null1_sense"
 figure = "loop_null1.dc_loop_sign"
 min    = 1
 about  = "Correct OP1 loop negative at DC"
+
+[[spec]]
+name    = "offset_before"
+figure  = "system.offset_before_uv"
+unit    = "uV"
+about   = "Offset before nulling"
+stretch = true
+
+[[spec]]
+name   = "seq_bench"
+figure = "seq_bench.errors"
+max    = 0
+about  = "Sequencer bench errors"

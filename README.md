@@ -144,27 +144,75 @@ blocks. Mismatch rows use fixed seeds. The worst value over corners, inputs
 and samples is given.
 
 <!-- results stayzero begin -->
-Written by `tools/results.py` from the test report `tests/cases/results/runs/stayzero/report.json`, which no sign-off run of the design wrote.
+Written by `tools/results.py` from the report of `signoff run signoff/stayzero.toml` on the files of commit `ce6529065d8e` (verdict OPEN).
 
 | Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
-| Offset after auto-zero, 3 sigma (`offset_after_az`) | +-50 uV | 13.9 uV | ss_cold vin=0.07 | met | hold |
-| Phase margin, signal loop (`pm_signal`) | at least 50 deg | 59.91 deg | ff_hot vin=0.07 | met | loop_signal |
-| Offset at tt, stretch goal (`offset_stretch`) | +-15 uV | 1.97 uV | tt vin=0.07 | stretch, met | system |
-| Offset after a load step before corr1 opens (`hold_load_step`) | +-50 uV | -18862 uV | tt vin=0.005 vstep=0.065 | not met, pending | hold |
-| Correct OP1 loop negative at DC (`null1_sense`) | at least 1 | 1 | tt | met | loop_null1 |
+| Input offset after auto-zero, worst over the hold interval, 3 sigma (`offset_after_az`) | +-50 uV | 13.91 uV | ss_cold vin=0.07, 3sigma of 10 samples | met | hold |
+| Offset drift across one hold interval at 125 C, fast corner, 3 sigma (`drift_hot`) | +-20 uV | 0.253 uV | ff_hot vin=0.005, 3sigma of 10 samples | met | hold |
+| Closed-loop -3 dB bandwidth at gain 20 into 10 pF (`bandwidth`) | at least 200 kHz | 1317 kHz | ss_cold vin=0.005 | met | ac |
+| Phase margin of the signal loop, gain 20 into 10 pF (`pm_signal`) | at least 50 deg | 59.75 deg | ff_hot vin=0.07 | met | loop_signal |
+| Phase margin of the OP2 nulling loop in the null OP2 step (`pm_null2`) | at least 50 deg | 81.13 deg | ff_hot | met | loop_null2 |
+| Phase margin of the OP1 nulling loop in the correct OP1 step (`pm_null1`) | at least 50 deg | 62.93 deg | ff_hot | met | loop_null1 |
+| Input noise density at 10 kHz, amplify phase, estimate from .noise (`noise_10k`) | at most 60 nV/rtHz | 43.18 nV/rtHz | ff_hot | met | noise |
+| Whole circuit, offset after the third auto-zero cycle, typical corner (`function_tt`) | +-50 uV | 1.971 uV | tt vin=0.07 sample 2 | met | system |
+| Whole circuit, offset after the third auto-zero cycle, every corner (`function_corners`) | +-50 uV | 4.438 uV | ff_hot vin=0.005 sample 2 | met | system |
+| Whole circuit, offset before nulling, printed only (`offset_before`) | none | 160.2 uV | tt vin=0.005 sample 1 | printed only | system |
+| Offset after auto-zero at typical, stretch goal, printed only (`offset_stretch`) | +-15 uV | 1.971 uV | tt vin=0.07 sample 2 | stretch, met | system |
+| Supply current at typical, 1.8 V, 27 C, mean over one frame (`supply_current`) | at most 150 uA | 75.55 uA | tt vin=0.005 sample 1 | met | system |
+| Bias start-up from a 10 us supply ramp to within 2 % of final current (`startup`) | at most 20 us | 14.16 us | ss_cold | met | startup |
+| Model against transistors on residual offset after auto-zero (`model_agreement`) | at most 15 uV | 8.805 uV | ss_cold | met | model |
+| Self-checking sequencer bench against its reference model (`seq_bench`) | at most 0 | 0 | no corner | met | seq_bench |
+| Icarus reset test, outputs unknown after reset (`seq_reset`) | at most 0 | 0 | no corner | met | seq_reset |
+| Sequencer setup slack, slow Liberty corner, 5 % derate (`seq_setup_slow`) | at least 0 ns | 297.3 ns | no corner | met | seq_flow |
+| Sequencer hold slack, slow Liberty corner, 5 % derate (`seq_hold_slow`) | at least 0 ns | 0.829 ns | no corner | met | seq_flow |
+| Sequencer setup slack, fast Liberty corner, 5 % derate (`seq_setup_fast`) | at least 0 ns | 298.8 ns | no corner | met | seq_flow |
+| Sequencer hold slack, fast Liberty corner, 5 % derate (`seq_hold_fast`) | at least 0 ns | 0.1033 ns | no corner | met | seq_flow |
+| Sequencer routed with no violation (`seq_route`) | at most 0 | 0 | no corner | met | seq_flow |
+| OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output (`op1_gain_low`) | at least 100 dB | 94.66 dB | ff_hot vin=0.005 | not met, pending | gain |
+| OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output (`op1_gain_high`) | at least 100 dB | 110.6 dB | ff_hot vin=0.07 | met | gain |
+| Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out) (`pm_null1_high`) | at least 50 deg | 63.98 deg | ss_cold vin=0.07 | met | loop_null1 |
+| Null OP2 loop negative at DC (1 for T > 0 in 1 / (1 + T)) (`null2_sense`) | at least 1 | 1 | tt | met | loop_null2 |
+| Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T)) (`null1_sense`) | at least 1 | 1 | tt | met | loop_null1 |
+| Phase margin of the vref buffer, loaded by both hold networks, either hold closed (`vref_stability`) | at least 50 deg | 62.31 deg | ff_hot closed=1 | met | loop_vref |
+| vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T)) (`vref_sense`) | at least 1 | 1 | tt closed=1 | met | loop_vref |
+| Offset after auto-zero with a 9 mV threshold shift on one OP2 input device (`hold_op2_9mv`) | +-50 uV | 2.227 uV | ss_cold dvt_op2=0.009 vin=0.005 | met | hold |
+| Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign (`hold_diff_9mv`) | +-50 uV | -13.06 uV | ss_cold vin=0.005 vos1=0.009 | met | hold |
+| Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V (`hold_diff_9mv_low`) | +-50 uV | -23.57 uV | ff_hot vdd=1.7 vin=0.005 vos1=0.009 | met | hold |
+| Offset over the hold interval with OP2's output pulled to either rail (`hold_rail_case`) | +-50 uV | 0.8488 uV | ff_hot rail=-1 vin=0.005 | met | hold |
+| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval (`edge_after_correct`) | +-50 uV | 8.12 uV | ff_hot delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065 | met | hold |
+| Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1 (`edge_coupling`) | +-5 uV | -0.2121 uV | tt delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065 | met | hold |
+| Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens (`hold_load_step`) | +-50 uV | -18862 uV | tt vin=0.005 vstep=0.065 | not met, pending | hold |
+| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank high until 3 us after it (`load_edge_ramp`) | +-50 uV | 4.394 uV | ff_hot blank=1 ramp=1e-05 vin=0.005 | met | load_edge |
+| Correct steps skipped by blank over the ramped edge (`load_edge_ramp_skips`) | 1 | 1 | tt blank=1 ramp=1e-05 vin=0.005 | met | load_edge |
+| Offset after a 5 to 70 mV step 0.1 us before busy rises, blank high until 3 us after it (`load_edge_step`) | +-50 uV | 4.394 uV | ff_hot blank=1 ramp=1e-09 vin=0.005 | met | load_edge |
+| Offset after a 70 to 5 mV edge ramped over 10 us from 0.1 us before busy rises, blank high until 3 us after it (`load_edge_fall`) | +-50 uV | -3.328 uV | ff_hot blank=1 ramp=1e-05 vin=0.07 vstep=-0.065 | met | load_edge |
+| Correct steps skipped by blank over the falling edge (`load_edge_fall_skips`) | 1 | 1 | tt blank=1 ramp=1e-05 vin=0.07 vstep=-0.065 | met | load_edge |
+| Offset over the next frame's hold interval after a 5 to 70 mV step 0.5 us before corr1 opens, blank low (`hold_load_step_recovery`) | +-50 uV | -43.03 uV | ss_cold anchor=1 blank=0 count=23.5 intervals=1 ramp=1e-09 rest=0 skip=1 vin=0.005 | met | load_edge |
+| Offset after the ramped edge of load_edge_ramp with blank low, so that it runs through a correct step (`load_edge_ramp_unannounced`) | +-50 uV | -1281 uV | ss_cold blank=0 ramp=1e-05 vin=0.005 | not met, pending | load_edge |
+| Correct steps skipped over the ramped edge with blank low (`load_edge_unannounced_corrects`) | 0 | 0 | tt blank=0 ramp=1e-05 vin=0.005 | met | load_edge |
+| Offset over the last frame of blank held for 320 us from count 13.5, flat shunt at 5 mV (`blank_held_offset`) | +-50 uV | 0.5058 uV | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Least value of stale from 66 clocks after the last correction until blank falls, blank held for 320 us (`blank_held_stale`) | 1 | 1 | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Time from blank falling after 320 us to corr1 closing in the restarted frame, which must have nulled OP2 first (`blank_held_restart`) | 22 to 32 us | 23 us | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Greatest value of stale over the hold interval after the restarted frame's correct step (`blank_held_fresh`) | 0 | 0 | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Offset over the hold interval after the restarted frame's correct step, blank held for 320 us (`blank_held_recovery`) | +-50 uV | 0.6091 uV | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Frames abandoned while blank is held for 320 us, which waits in one frame (`blank_held_skips`) | 1 | 1 | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Offset over the hold interval after the restart, blank high for 3 us from 0.1 us before count 17, flat shunt (`blank_late_recovery`) | +-50 uV | 0.609 uV | ff_hot blank=1 count=16.9 intervals=1 ramp=1e-09 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Frames abandoned by blank rising 0.1 us before count 17, which the last edge of the window sees (`blank_late_skips`) | 1 | 1 | ff_hot blank=1 count=16.9 intervals=1 ramp=1e-09 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Model minus transistors on the edge of edge_after_correct, where OP1's finite gain sets the residual (`model_edge`) | +-3 uV | 0.8834 uV | ss_cold | met | model |
+| Model: OP2 finite-gain residual with OP1 and OP2 offsets 9 mV apart, against its 8 uV share of the residual budget (`model_finite_gain`) | +-8 uV | -4.376 uV | tt cases=0 | met | model |
 
 The same run printed the figures below, which no row bounds.
 
 | Figure | Values | Bench |
 |---|---|---|
-| Closed-loop gain at 10 Hz (`gain_10hz`) | 19.9996 at tt, 19.993 at ss_cold | ac |
-| Supply current, mean over one frame (`idd_ua`) | 68.4 to 75.5 uA at tt, 113.8 uA at ff_hot | system |
-| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 6.1 to 77.4 mV at tt, 4.5 mV at ff_hot | system |
-| `ready` rises at, with `rst_n` released at 2 us (`ready_us`) | 100.5 us at tt, 100.5 us at ff_hot | system |
-| Bias current of the OP1 sink (`ib1_ua`) | 2 uA at tt, 1.34 uA at ss_cold | startup |
-| Bias current of the OP2 sink (`ib2_ua`) | 2 uA at tt, 1.34 uA at ss_cold | startup |
-| vref (`vref_v`) | 0.397 V at tt, 0.375 V at ss_cold | startup |
+| Closed-loop gain at 10 Hz (`gain_10hz`) | 19.9983 to 19.9996 at tt, 19.9987 to 19.9995 at ss_cold, 19.9931 to 19.9988 at ff_hot | ac |
+| Supply current, mean over one frame (`idd_ua`) | 68.39 to 75.55 uA at tt, 43.85 to 50.38 uA at ss_cold, 113.8 to 122.2 uA at ff_hot | system |
+| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 6.12 to 77.36 mV at tt, 9.463 to 72.67 mV at ss_cold, 4.536 to 86.68 mV at ff_hot | system |
+| `ready` rises at, with `rst_n` released at 2 us (`ready_us`) | 100.5 us at tt, 100.5 us at ss_cold, 100.5 us at ff_hot | system |
+| Bias current of the OP1 sink (`ib1_ua`) | 2 uA at tt, 1.34 uA at ss_cold, 3.18 uA at ff_hot | startup |
+| Bias current of the OP2 sink (`ib2_ua`) | 2 uA at tt, 1.34 uA at ss_cold, 3.18 uA at ff_hot | startup |
+| vref (`vref_v`) | 0.397 V at tt, 0.375 V at ss_cold, 0.419 V at ff_hot | startup |
 <!-- results stayzero end -->
 
 The noise row is the amplify-phase density from `.noise`, as the specification
@@ -178,7 +226,7 @@ bench is the hold bench, with the core as drawn and extracted and the other
 blocks from their netlists.
 
 <!-- results az_core begin -->
-Written by `tools/results.py` from the report of `signoff run signoff/az_core.toml` on the files of commit `64e746b20090` (verdict PARTIAL, with lock, drc, lvs, pex, lef, rebuilt, goals, faults not run).
+Written by `tools/results.py` from the report of `signoff run signoff/az_core.toml` on the files of commit `ce6529065d8e` (verdict PASS).
 
 | Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
@@ -196,7 +244,7 @@ loop at ss, -40 C, 1.7 V with poly and MIM low, 33.3 uV with a 9 mV threshold
 shift on OP2 at ff, 125 C, 1.7 V, and 100.04 dB of OP1 gain at 0.1 V out at ss,
 125 C, 1.7 V.
 
-A whole CI run in a fresh clone took 953 s on 8 cores, with an empty HOME. What is not met or
+A whole CI run in a fresh clone took 1500 s on 8 cores, with an empty HOME. What is not met or
 not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 3 Use
