@@ -471,15 +471,16 @@ the droop of the hold and, after a load edge, by the gain error of section 5,
 which changes with the output level. That gain error stands from the edge
 until ``corr1`` opens in the restarted frame, which is the blank time plus
 about 28 us (3 to 4 clocks to the restart and 24 more to the end of the correct
-step). In load_edge at ff_hot and tt (``signoff sim signoff/stayzero.toml load_edge``, extracted core) ``corr1``
-closes 22.6 us after ``blank`` falls, and opens 4.5 us later.
+step). In every edge case of load_edge with ``blank`` at every corner (run A,
+extracted core) ``corr1`` closes 22.6 us after ``blank`` falls, and opens 4.5 us
+later.
 
 With ``blank`` held for ten frames (320 us) from count 13.5 over a flat 5 mV
 shunt at ff_hot, the offset over the last frame of the wait is 0.51 uV and
 ``stale`` is high from 66 clocks after the last correction until ``blank``
 falls. The restarted frame closes ``corr1`` 23.0 us after the fall, ``stale``
 is low over the hold interval after it, and the offset there is 0.61 uV (rows
-``blank_held_*``, same run).
+``blank_held_*``, run A, extracted core).
 
 6.4 stale
 ---------
