@@ -359,8 +359,8 @@ that covers each.
        ``blank``), ``blank_held_stale`` (1), ``blank_held_restart``
        (23.0 us), ``blank_held_fresh`` (0), ``blank_held_recovery``
        (0.61 uV) and ``blank_held_skips`` (1) at ff_hot (bench
-       ``load_edge``, ``signoff sim signoff/stayzero.toml load_edge --corner
-       ff_hot``, extracted core), and the cases of ``seq_bench`` with
+       ``load_edge``, ``signoff run signoff/stayzero.toml`` of commit
+       ce65290, extracted core), and the cases of ``seq_bench`` with
        ``blank`` held over ten frames, released in each step and asserted
        during reset.
    * - 17
