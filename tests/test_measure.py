@@ -673,9 +673,9 @@ def test_withheld_frames_counts_only_frames_without_correct_step():
 
 def test_logic_level_needs_a_supply():
     time = np.linspace(0, 1e-6, 11)
-    assert list(measure.logic_level(time, np.array([0.0, 1.0, 0.8]), 1.8)) == [0.0, 1.0, 0.0]
+    assert list(measure.logic_level(np.array([0.0, 1.0, 0.8]), 1.8)) == [0.0, 1.0, 0.0]
     with pytest.raises(MeasureError):
-        measure.logic_level(time, time, 0.0)
+        measure.logic_level(time, 0.0)
 
 
 def test_ready_that_never_rises_fails():

@@ -443,7 +443,7 @@ def bench_system(folder):
 PLACEMENT_TOLERANCE = 0.05
 
 
-def logic_level(time, value, vdd):
+def logic_level(value, vdd):
     """A control as 0 and 1 at half the supply."""
     if not vdd > 0:
         raise MeasureError("no supply for the logic level")
@@ -492,8 +492,8 @@ def bench_load_edge(folder):
     if "vdd" not in window:
         raise MeasureError("window.txt gives no vdd")
     vdd = window["vdd"]
-    blank = logic_level(time, column(data, "vblank"), vdd)
-    stale = logic_level(time, column(data, "stale"), vdd)
+    blank = logic_level(column(data, "vblank"), vdd)
+    stale = logic_level(column(data, "stale"), vdd)
 
     # blank's rise and fall, as the load driver drives them
     blank_rises = crossings(time, blank, 0.5, True)
