@@ -683,3 +683,8 @@ the project is met in runs A and B.
        recovers from the 5 mV shunt at only 0.13 V/us, so the error can repeat
        in every frame. The cure lies in the nulling sequence or in OP2's swing
        in the sense step, and it is not built.
+   * - Ping-pong variant for fast short-circuit detection
+       (``ping_pong_variant``)
+     - not built
+     - The specification's later work. No netlist, bench or sign-off
+       configuration of it exists yet.
