@@ -444,6 +444,7 @@ count 24 to count 19.5 of the next frame, 27.5 us.
 of ``corr1``, so it is high for 10 us of every frame. It marks the part of the
 frame in which a load edge would be stored as offset and in which ``out``
 carries the glitch of section 7.
+It does not cover the opening of ``sense1`` at count 28 (section 6.7).
 
 6.3 blank and the restart
 -------------------------
@@ -526,7 +527,10 @@ therefore keep the rules below.
 * The load driver starts an edge only while ``busy`` is low.
 * The load driver holds ``blank`` high from the start of the edge until the
   shunt voltage has settled.
-* An ADC that reads ``out`` does not sample while ``busy`` is high.
+* An ADC that reads ``out`` does not sample while ``busy`` is high, nor from
+  count 28 to count 29 (4 to 5 us after ``busy`` falls), where ``sense1`` opens
+  and the charge that the input selector releases moves OP1's input error by up
+  to a few hundred microvolts for about 0.7 us.
 
 An edge that breaks the contract is corrected by the next frame, so its error
 lasts one hold interval. A 5 to 70 mV step 0.5 us before ``corr1`` opens leaves

@@ -88,7 +88,7 @@ load driver's contract are in `doc/datasheet.rst`, section 6.
 | `blank` | input | high from the load driver while a load edge and its settling are in progress; synchronised by two flip-flops, it abandons a frame in which it is seen at a clock from count 12 to count 19, before corr1 closes. The frame waits with OP2's inputs shorted and OP1 on its previous correction, and restarts at count 0 two clocks after the synchronised `blank` falls, so that OP2 is nulled again before OP1 is corrected |
 | `short2`, `null2`, `sense1`, `corr1` | output | switch controls, break-before-make by half a clock |
 | `ready` | output | high from the end of the third complete frame after reset; a withheld frame is not complete |
-| `busy` | output | high from the rising edge that starts the sense step (count 14) to the one that opens corr1 (count 24), and low while a withheld frame waits; the load driver starts its edges only while it is low, and an ADC avoids sampling while it is high |
+| `busy` | output | high from the rising edge that starts the sense step (count 14) to the one that opens corr1 (count 24), and low while a withheld frame waits; the load driver starts its edges only while it is low, and an ADC avoids sampling while it is high and from count 28 to count 29, where sense1 opens |
 | `stale` | output | high while the last completed correction of OP1 is more than 64 clocks old, and from reset until the first correction; it tells the load driver and the ADC that `blank` has held off the correction |
 
 ### Drawn core
