@@ -18,7 +18,8 @@
 * age in clocks past which the last correction is stale
 .param stale_clocks=64
 
-* first counting edge: reset released at 2 us, two clocks after the first
-* rising edge past it
-.param reset_release=2u
-.param first_count=4.5u
+* supply ramp from zero, reset released once the supply is up, and the first
+* counting edge two clocks after the first rising edge past the release
+.param supply_ramp=10u
+.param reset_release=12u
+.param first_count=14.5u

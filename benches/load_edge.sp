@@ -18,8 +18,9 @@
 * time of a count of a frame, frames from 1, while no frame is withheld
 .func tcount(f, c) {first_count + (frame_clocks * (f - 1) + c) * clock_period}
 
-* supply and shunt
-vsupply vdd   0 {vdd}
+* supply ramp from zero through the source resistance, and shunt
+vsupply vsrc  0   pwl(0 0 {supply_ramp} {vdd})
+rsupply vsrc  vdd 10
 vshunt  shunt 0 pwl(0 {vin} {tcount(frame, count)} {vin} {tcount(frame, count) + ramp} {vin + vstep})
 rsource shunt inp 100
 csource inp   0 1p
@@ -37,6 +38,7 @@ rload_busy  busy    0      100k
 rload_ready ready   0      100k
 rload_stale stale   0      100k
 
+* Every node starts at zero, the holds discharged as in a chip.
 * The edge's lead is taken against busy rising (anchor 0) or corr1 opening
 * (anchor 1). The run stops as corr1 closes after the last opening that the
 * measured windows need, counted from the edge's end, blank's fall or the
@@ -67,7 +69,7 @@ let counted = 0
 let reached = 0
 let done = 0
 stop when v(corr1) > $&high
-tran 5n $&run_limit
+tran 5n $&run_limit uic
 while done = 0
   let before = reached
   let reached = time[length(time) - 1]

@@ -408,6 +408,46 @@ def test_system_bench_figures(tmp_path):
     assert figures["ready_us"] == pytest.approx(35, abs=0.01)
 
 
+def acquisition_run(tmp_path, third, fourth):
+    """A system run whose error is third over the hold interval after the third
+    correct step and fourth after the fourth, each a (start, end) ramp."""
+    time = np.linspace(0, count_time(5, 22), 160001)
+    corr1 = corr1_pulses(time, [count_time(frame, 19.5) for frame in range(1, 6)])
+    verr = np.full_like(time, 3e-3)
+    for frame, (start, end) in ((3, third), (4, fourth)):
+        begin, stop = count_time(frame, 24), count_time(frame + 1, 19)
+        inside = (time >= begin - 0.1e-6) & (time <= stop + 0.1e-6)
+        verr[inside] = np.interp(time[inside], [begin, stop], [start, end])
+    write_table(tmp_path / "system.dat", ["time", "verr", "vout", "isupply", "vready", "corr1"],
+                [time, verr, 0.1 + 0 * time, -75e-6 + 0 * time, 1.8 * (time > 35e-6), corr1])
+    write_window(tmp_path / "window.txt", {"period": 1e-6})
+    return measure.bench_system(tmp_path)
+
+
+def test_acquisition_takes_the_worst_of_both_hold_intervals(tmp_path):
+    # Period means of a ramp over 27 periods lie from 1/54 to 53/54 of the way.
+    figures = acquisition_run(tmp_path, (-30e-6, -30e-6), (10e-6, 37e-6))
+    assert figures["acquired_uv"] == pytest.approx(36.5, abs=0.01)
+    assert figures["acquired_drift_uv"] == pytest.approx(26.0, abs=0.01)
+    assert figures["offset_after_uv"] == pytest.approx(36.5, abs=0.01)
+
+
+def test_acquisition_worst_in_either_order(tmp_path):
+    figures = acquisition_run(tmp_path, (-60e-6, -60e-6), (10e-6, 37e-6))
+    assert figures["acquired_uv"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["offset_after_uv"] == pytest.approx(36.5, abs=0.01)
+    figures = acquisition_run(tmp_path, (10e-6, 37e-6), (-60e-6, -60e-6))
+    assert figures["acquired_uv"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["acquired_drift_uv"] == pytest.approx(26.0, abs=0.01)
+
+
+def test_acquisition_drift_keeps_its_sign(tmp_path):
+    figures = acquisition_run(tmp_path, (5e-6, 5e-6), (37e-6, -17e-6))
+    assert figures["acquired_drift_uv"] == pytest.approx(-52.0, abs=0.01)
+    figures = acquisition_run(tmp_path, (37e-6, 10e-6), (-5e-6, 20e-6))
+    assert figures["acquired_drift_uv"] == pytest.approx(-26.0, abs=0.01)
+
+
 def test_system_bench_with_four_correct_steps_fails(tmp_path):
     time = np.linspace(0, count_time(5, 22), 16001)
     corr1 = corr1_pulses(time, [count_time(frame, 19.5) for frame in range(1, 5)])

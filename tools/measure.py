@@ -411,10 +411,15 @@ def bench_system(folder):
     # first frame, counts 0 to 14, before any correction
     before = period_means(time, error, first_close - 19.5 * period, first_close - 5.5 * period, period)
 
-    # hold interval after the fourth correct step, up to count 19 of the next frame
+    # hold intervals after the third and fourth correct steps, each up to
+    # count 19 of the next frame
+    held = []
+    for index in (2, 3):
+        start = nth(opened, index, "corr1 openings")
+        stop = nth(closed, index + 1, "corr1 closings") - 0.5 * period
+        held.append(period_means(time, error, start, on_grid(start, stop, period), period))
     after_start = nth(opened, 3, "corr1 openings")
-    after_stop = nth(closed, 4, "corr1 closings") - 0.5 * period
-    after = period_means(time, error, after_start, on_grid(after_start, after_stop, period), period)
+    after = held[-1]
 
     # fourth correct step, from half a clock before corr1 closes until it opens
     output = column(data, "vout")
@@ -435,6 +440,8 @@ def bench_system(folder):
         "ready_us": ready_time * 1e6,
         "offset_before_uv": signed_worst(before) * 1e6,
         "offset_after_uv": signed_worst(after) * 1e6,
+        "acquired_uv": signed_worst(held[0] + held[1]) * 1e6,
+        "acquired_drift_uv": signed_worst([means[-1] - means[0] for means in held]) * 1e6,
         "glitch_mv": abs(glitch) * 1e3,
         "idd_ua": idd * 1e6,
     }

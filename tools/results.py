@@ -47,7 +47,7 @@ PRINTED = {
         ("ac", "gain_10hz", "Closed-loop gain at 10 Hz", "", 6),
         ("system", "idd_ua", "Supply current, mean over one frame", "uA", 4),
         ("system", "glitch_mv", "Output glitch in the correct step of the fourth frame", "mV", 4),
-        ("system", "ready_us", "``ready`` rises at, with ``rst_n`` released at 2 us", "us", 4),
+        ("system", "ready_us", "``ready`` rises at, with ``rst_n`` released at 12 us", "us", 4),
         ("startup", "ib1_ua", "Bias current of the OP1 sink", "uA", 3),
         ("startup", "ib2_ua", "Bias current of the OP2 sink", "uA", 3),
         ("startup", "vref_v", "vref", "V", 3),

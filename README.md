@@ -233,6 +233,15 @@ Written by `tools/results.py` from the report of `signoff run signoff/az_core.to
 | Input offset after one correct-and-hold frame of the drawn core, 3 sigma (`core_offset`) | +-50 uV | -9.438 uV | ss_cold vin=0.005, 3sigma of 10 samples | met | hold |
 <!-- results az_core end -->
 
+Acquisition from power-up is judged by `signoff run signoff/acquire.toml` on
+the system bench, with the core as drawn and extracted, at tt, ss_cold and
+ff_hot and at ss and ff with 1.7 V and 125 C and typical poly and MIM
+(`ss_hot_lowv_rctyp` and `ff_hot_lowv_rctyp`). Both holds start discharged, the
+shunt is 5 mV, and OP1 starts 3.5, 5, 7 or 9 mV off with its input error
+negative, or 9 mV off the other way. The offset over the hold intervals after
+the third and fourth correct steps must stay within +-50 uV, and its drift
+across each of them within +-20 uV at ff, 125 C, 1.7 V.
+
 The block benches were also run once at six crossings of the specification's
 ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row is
 met there except in three cases. The load step 0.5 us before corr1 opens leaves
@@ -273,8 +282,8 @@ make test
 ```
 
 `bash .ci/run` installs what it needs, builds everything from source (the
-layout included), runs `signoff run` whole on `signoff/stayzero.toml` and
-`signoff/az_core.toml`, runs `make test` and prints `signoff/pending`. One bench
+layout included), runs `signoff run` whole on `signoff/stayzero.toml`, `signoff/az_core.toml`
+and `signoff/acquire.toml`, runs `make test` and prints `signoff/pending`. One bench
 at one corner runs with `make typical BENCH=hold` (also `slow`, `fast` and
 `mismatch`). `make seq_bench`, `make seq_reset` and `make seq_flow` run the
 sequencer's bench, reset test and flow alone. `make crossings` runs each block's shortest bench at six crossings
@@ -301,9 +310,9 @@ below.
 | `loop_null1` | stayzero_blocks and bias in the correct OP1 step, loop broken at `adjin`, shunt at `vin` (5 mV unless set) | `pm_deg`, `ugf_khz`, `dc_loop_sign`, `out_v` |
 | `loop_vref` | bias with its vref buffer broken at its output, loaded by stayzero_blocks, either hold closed | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
-| `system` | stayzero with the sequencer in d_cosim, four frames and a half | `offset_before_uv`, `offset_after_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
+| `system` | stayzero_blocks and bias with the sequencer in d_cosim, from a 10 us supply ramp with every node at zero and both holds discharged, `rst_n` released at 12 us, OP1's start offset from a series source at `op1_inp` (`vos1`), five correct steps | `offset_before_uv`, `offset_after_uv`, `acquired_uv`, `acquired_drift_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by stayzero_blocks and 10 pF, both holds open as in reset and OP2's inputs shorted | `settle_us`, `ib1_ua`, `ib2_ua`, `vref_v` |
-| `load_edge` | stayzero with the sequencer in d_cosim, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), or `blank` alone over a flat shunt for up to ten frames, `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us`, `restart_us`, `stale_after`, `stale_held`, `held_offset_uv` |
+| `load_edge` | stayzero with the sequencer in d_cosim from a 10 us supply ramp with every node at zero, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), or `blank` alone over a flat shunt for up to ten frames, `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us`, `restart_us`, `stale_after`, `stale_held`, `held_offset_uv` |
 | `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and nine transistor hold cases | `agreement_uv`, `cases_compared`, `model_edge_uv`, `model_*` (model figures) |
 | `seq_bench` (command) | the RTL against a reference model of the frame table in the bench, Icarus | `errors` |
 | `seq_reset` (command) | the RTL from unknown registers through reset, Icarus | `unknown_outputs` |
@@ -317,7 +326,7 @@ nodes no DC path. Offset is V(inp) - V(inn) of OP1, averaged over each clock
 period of the hold interval, and the worst period is reported with its sign.
 Every window is taken from the simulated edges of corr1 (and of busy for the
 load edges), never from fixed times, because the reset synchroniser moves the
-first counting edge to 4.5 us in the benches and a withheld frame moves every
+first counting edge to 14.5 us in the benches and a withheld frame moves every
 later frame. For the same reason `load_edge` runs until corr1 closes after the
 last opening that its windows need, counting the openings in the run. The frame
 timing is given once for the code, in
