@@ -18,8 +18,9 @@
 * age in clocks past which the last correction is stale
 .param stale_clocks=64
 
-* supply ramp from zero, reset released once the supply is up, and the first
-* counting edge two clocks after the first rising edge past the release
+* Supply ramp from zero, and reset released at the bias's start-up limit, so
+* that OP1 has reached its output before the first frame at every corner. The
+* first counting edge is two clocks after the first rising edge past it.
 .param supply_ramp=10u
-.param reset_release=12u
-.param first_count=14.5u
+.param reset_release=20u
+.param first_count=22.5u

@@ -18,7 +18,7 @@ def test_project_frame():
     assert timing["clock_period"] == pytest.approx(1e-6)
     assert timing["frame_clocks"] == 32
     assert timing["count_correct1"] - timing["count_null2"] == 14
-    assert timing["first_count"] == pytest.approx(14.5e-6)
+    assert timing["first_count"] == pytest.approx(22.5e-6)
 
 
 @pytest.mark.parametrize("text, value", [("4.5u", 4.5e-6), ("32", 32.0), ("2MEG", 2e6), ("-1.5e-3", -1.5e-3),

@@ -97,14 +97,26 @@ def test_limits_and_numbers():
 def test_command_writes_tables_between_markers(case, tmp_path):
     readme = case / "README.md"
     subprocess.run([sys.executable, str(ROOT / "tools" / "results.py"), "--root", str(case),
-                    "--runs", str(case / "runs"), "--doc", str(tmp_path), "--readme", str(readme), "--case"],
-                   check=True)
+                    "--runs", str(case / "runs"), "--doc", str(tmp_path), "--readme", str(readme), "--case",
+                    "stayzero", "az_core"], check=True)
     text = readme.read_text()
     assert "old rows" not in text
     assert text.index("Between the tables.") > text.index("| Offset after a load step")
     assert text.index("<!-- results az_core begin -->") < text.index("`core_offset`")
     assert "which no sign-off run of the design wrote" in " ".join((tmp_path / "results_az_core.rst").read_text().split())
     assert "``hold_load_step``" in (tmp_path / "results_stayzero.rst").read_text()
+
+
+def test_default_configurations_without_a_report_fail(case, tmp_path):
+    readme = case / "README.md"
+    before = readme.read_text()
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "results.py"), "--root", str(case),
+                             "--runs", str(case / "runs"), "--doc", str(tmp_path), "--readme", str(readme),
+                             "--case"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "acquire" in result.stderr
+    assert readme.read_text() == before
+    assert not list(tmp_path.glob("results_*.rst"))
 
 
 # -----------------------------------------------------------------------------

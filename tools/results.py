@@ -7,7 +7,7 @@
 Usage: results.py [--runs FOLDER] [--commit REV] [--root FOLDER] [--doc FOLDER]
                   [--readme FILE] [--case] [NAME ...]
 
-Each NAME (default: stayzero and az_core) is a configuration signoff/NAME.toml
+Each NAME (default: stayzero, az_core and acquire) is a configuration signoff/NAME.toml
 under the root whose whole run left FOLDER/NAME/report.json (FOLDER defaults
 to build/signoff). The rows come from the configuration, their figures from
 the report, and the figures that no row bounds from the run's own folders.
@@ -30,7 +30,7 @@ import textwrap
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NAMES = ("stayzero", "az_core")
+NAMES = ("stayzero", "az_core", "acquire")
 
 
 class ResultsError(Exception):
@@ -47,12 +47,15 @@ PRINTED = {
         ("ac", "gain_10hz", "Closed-loop gain at 10 Hz", "", 6),
         ("system", "idd_ua", "Supply current, mean over one frame", "uA", 4),
         ("system", "glitch_mv", "Output glitch in the correct step of the fourth frame", "mV", 4),
-        ("system", "ready_us", "``ready`` rises at, with ``rst_n`` released at 12 us", "us", 4),
+        ("system", "ready_us", "``ready`` rises at, with ``rst_n`` released at 20 us", "us", 4),
         ("startup", "ib1_ua", "Bias current of the OP1 sink", "uA", 3),
         ("startup", "ib2_ua", "Bias current of the OP2 sink", "uA", 3),
         ("startup", "vref_v", "vref", "V", 3),
     ],
     "az_core": [],
+    "acquire": [
+        ("system", "offset_before_uv", "Offset before the first correct step, OP1's start", "uV", 4),
+    ],
 }
 
 # README markers, around the table of each configuration
