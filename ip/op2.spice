@@ -34,10 +34,10 @@ xcmiller       miller  out                         sky130_fd_pr__cap_mim_m3_1   
 * error of OP1 and winds its driver's gate up, and the correct step then pulls
 * OP1's hold to ground before OP2 can turn. Below the clamp level xclamp
 * passes the first stage's current from first into out, so the driver's gate
-* stays at its working level and out near the bottom of the hold window.
+* stays at its working level and out in the lower half of the hold window.
 xclamp_leg      clamp_gate   ibias        vdd          vdd  sky130_fd_pr__pfet_01v8  w=8     l=2     nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ 1 uA into the replica
 xclamp_replica  clamp_gate   clamp_gate   clamp_level  vss  sky130_fd_pr__nfet_01v8  w=4     l=2     nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matched to xclamp, one Vgs over the clamp level
-xrclamp         clamp_level  vss          vss               sky130_fd_pr__res_high_po  w=0.35  l=200                                                $ 200 kohm, clamp level 0.2 V at 1 uA
+xrclamp         clamp_level  vss          vss               sky130_fd_pr__res_high_po  w=0.35  l=200                                                $ 200 kohm, clamp level 0.18 to 0.38 V over the corners
 xclamp          first        clamp_on     out          vss  sky130_fd_pr__nfet_01v8  w=4     l=2     nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L 2, so that it leaks little into first while its gate is low
 
 * clamp gate
