@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * op2.spice  nulling amplifier of the auto-zero loop
 *------------------------------------------------------------------------------
-.subckt op2 inp inn out adjp adjn sense1 corr1 ibias vdd vss
+.subckt op2 inp inn out adjp adjn vref sense1 corr1 ibias vdd vss
 
 * bias mirror, 0.5 uA a finger of 4/2
 xreference     ibias   ibias     vdd       vdd     sky130_fd_pr__pfet_01v8      w=16    l=2     nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ 2 uA reference in four fingers
@@ -34,10 +34,14 @@ xcmiller       miller  out                         sky130_fd_pr__cap_mim_m3_1   
 * error of OP1 and winds its driver's gate up, and the correct step then pulls
 * OP1's hold to ground before OP2 can turn. Below the clamp level xclamp
 * passes the first stage's current from first into out, so the driver's gate
-* stays at its working level and out in the lower half of the hold window.
-xclamp_leg      clamp_gate   ibias        vdd          vdd  sky130_fd_pr__pfet_01v8  w=8     l=2     nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ 1 uA into the replica
-xclamp_replica  clamp_gate   clamp_gate   clamp_level  vss  sky130_fd_pr__nfet_01v8  w=4     l=2     nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matched to xclamp, one Vgs over the clamp level
-xrclamp         clamp_level  vss          vss               sky130_fd_pr__res_high_po  w=0.35  l=200                                                $ 200 kohm, clamp level 0.18 to 0.38 V over the corners
+* stays at its working level and out near the bottom of the hold window. The
+* level comes from vref, because a level that follows the bias current rises to
+* mid-window at 125 C, where the clamp's weak-inversion tail lifts out in every
+* sense step.
+xclamp_leg      clamp_gate   ibias        vdd          vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=2     nf=1  ad=0.232   as=0.232   pd=2.18   ps=2.18   $ 0.1 uA into the replica, a fifth of a reference finger
+xclamp_replica  clamp_gate   clamp_gate   clamp_tap    vss  sky130_fd_pr__nfet_01v8  w=4     l=2     nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matched to xclamp, one Vgs over the tap
+xrclamp_top     vref         clamp_tap    vss               sky130_fd_pr__res_high_po  w=0.35  l=220                                                $ 220 kohm over 180 kohm, tap at 0.45 vref (0.17 to 0.19 V)
+xrclamp_bottom  clamp_tap    vss          vss               sky130_fd_pr__res_high_po  w=0.35  l=180                                                $ 1 uA from vref, stiff against the replica's 0.1 uA
 xclamp          first        clamp_on     out          vss  sky130_fd_pr__nfet_01v8  w=4     l=2     nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L 2, so that it leaks little into first while its gate is low
 
 * clamp gate
@@ -70,7 +74,7 @@ cw_adjust_p     adjust_p      vss  2f
 cw_adjust_n     adjust_n      vss  2f
 cw_miller       miller        vss  2f
 cw_clamp_gate   clamp_gate    vss  2f
-cw_clamp_level  clamp_level   vss  2f
+cw_clamp_tap    clamp_tap     vss  2f
 cw_clamp_on     clamp_on      vss  2f
 cw_free         free          vss  2f
 cw_free_bar     free_bar      vss  1f

@@ -17,7 +17,7 @@ xfb   out fb ref vss fbnet
 
 * nulling path
 xsel   inp fb inn2 short2 sense1 vdd vss insw
-xop2   inp inn2 out2 hold2p hold2n sense1 corr1 ib2 vdd vss op2
+xop2   inp inn2 out2 hold2p hold2n vref sense1 corr1 ib2 vdd vss op2
 xhold2 hold2_in vref null2 hold2p hold2n vdd vss hold
 
 * estimated wire loads between blocks

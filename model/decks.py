@@ -183,7 +183,7 @@ vtrack  core_inp inp 0
 xcore   core_inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb     out fb 0 0 fbnet
 cload   out 0 10p
-xop2    inp inp out2 vref vref 0 0 ib2 vdd 0 op2
+xop2    inp inp out2 vref vref vref 0 0 ib2 vdd 0 op2
 
 * hold closed onto the swept source
 vadjin  adjin 0 {levels_up[0]:.4f}
@@ -235,7 +235,7 @@ def null_op2(header, netlist, vin, shifts, sweep):
 {supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
 vdiff   inp inn2 0
-xop2    inp inn2 out2 out2 vref 0 0 ib2 vdd 0 op2
+xop2    inp inn2 out2 out2 vref vref 0 0 ib2 vdd 0 op2
 {wire_loads(["out2"])}
 
 .control
@@ -274,7 +274,7 @@ def transfer_op2(header, netlist, vin, runs):
 {FAST_DC}
 {supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
-xop2    inp inn2 out2 adjp vref 0 0 ib2 vdd 0 op2
+xop2    inp inn2 out2 adjp vref vref 0 0 ib2 vdd 0 op2
 vadj    adjp 0 0.4
 rtop    out2 inn2 {DIVIDER_TOP:.0e}
 rbottom inn2 bottom {DIVIDER_BOTTOM:.0e}
@@ -313,7 +313,7 @@ def hold_alone(header, netlist, drives):
             f"xbias{tag}    ib1{tag} ib2{tag} vref{tag} vdd 0 bias",
             f"xload{tag}    ib1{tag} ib1{tag} vdd vdd {SINK_LOAD}",
             f"vdiff{tag}    inp{tag} inn2{tag} {offset:.6e}",
-            f"xop2{tag}     inp{tag} inn2{tag} out2{tag} holdp{tag} holdn{tag} 0 0 ib2{tag} vdd 0 op2",
+            f"xop2{tag}     inp{tag} inn2{tag} out2{tag} holdp{tag} holdn{tag} vref{tag} 0 0 ib2{tag} vdd 0 op2",
             f"xhold{tag}    out2{tag} vref{tag} ctl holdp{tag} holdn{tag} vdd 0 hold",
             wire_loads(["out2", "vref", "hold2p", "hold2n"], tag, {"hold2p": "holdp", "hold2n": "holdn"}),
             "",
@@ -352,7 +352,7 @@ def amplify(header, netlist, vin, trim):
 xcore   inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb     out fb 0 0 fbnet
 cload   out 0 10p
-xop2    inp inp out2 vref vref 0 0 ib2 vdd 0 op2
+xop2    inp inp out2 vref vref vref 0 0 ib2 vdd 0 op2
 
 * hold closed onto its trim, found by the adjust sweep
 vadjin  adjin 0 {trim:.6f}
@@ -391,7 +391,7 @@ xcore   inp fb out adjin vref corr1 ib1 vdd 0 az_core
 xfb     out fb 0 0 fbnet
 cload   out 0 10p
 xsel    inp fb inn2 short2 sense1 vdd 0 insw
-xop2    inp inn2 out2 vref vref 0 0 ib2 vdd 0 op2
+xop2    inp inn2 out2 vref vref vref 0 0 ib2 vdd 0 op2
 
 * wire loads of the top level
 {wire_loads(["inp", "out", "fb", "out2", "vref", "inn2", "ib1", "ib2"])}
@@ -438,7 +438,7 @@ def noise_op2(header, netlist, vin):
 {supply(vin)}
 xload   ib1 ib1 vdd vdd {SINK_LOAD}
 vnoise  inn2 inp dc 0 ac 1
-xop2    inp inn2 out2 holdp holdn 0 0 ib2 vdd 0 op2
+xop2    inp inn2 out2 holdp holdn vref 0 0 ib2 vdd 0 op2
 xhold   out2 vref null2 holdp holdn vdd 0 hold
 vnull2  null2_d 0 {{vdd}}
 rnull2  null2_d null2 1k

@@ -60,7 +60,7 @@ def deck(offset, vin=0.005, corner="ss_cold", devices=DEVICES):
         "xfb     out fb 0 0 fbnet",
         "cload   out 0 10p",
         f"vadj1   adjin vref {offset}",
-        "xop2    inp inp out2 adjp2 vref 0 0 ib2 vdd 0 op2",
+        "xop2    inp inp out2 adjp2 vref vref 0 0 ib2 vdd 0 op2",
         f"vadj2   adjp2 vref {offset}",
         ".control",
         "op",
