@@ -24,13 +24,13 @@ The rows at ss_cold_rclow are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 12.694 us
+     - 12.676 us
      - ss_cold_rclow
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 64.191 deg
+     - 69.243 deg
      - ss_cold_rclow closed=2
      - met on the schematic
    * - loop_vref
@@ -42,7 +42,7 @@ The rows at ss_cold_rclow are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 2804.1 kHz
+     - 2810 kHz
      - ss_cold_rclow vin=0.005
      - met on the schematic
    * - gain
@@ -60,19 +60,19 @@ The rows at ss_cold_rclow are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 59.568 deg
+     - 59.459 deg
      - ss_cold_rclow vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 37.091 nV/rtHz
+     - 37.09 nV/rtHz
      - ss_cold_rclow
      - met on the schematic
    * - loop_null2
      - Phase margin of the OP2 nulling loop in the null OP2 step
      - at least 50
-     - 80.356 deg
+     - 80.353 deg
      - ss_cold_rclow
      - met on the schematic
    * - loop_null2
@@ -84,13 +84,13 @@ The rows at ss_cold_rclow are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 63.294 deg
+     - 63.297 deg
      - ss_cold_rclow
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 64.244 deg
+     - 64.247 deg
      - ss_cold_rclow vin=0.07
      - met on the schematic
    * - loop_null1
@@ -102,55 +102,55 @@ The rows at ss_cold_rclow are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -3.5003 uV
+     - -2.2756 uV
      - ss_cold_rclow vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.24094 uV
+     - 0.23926 uV
      - ss_cold_rclow vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 3.0725 uV
+     - 2.9841 uV
      - ss_cold_rclow dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -4.2168 uV
+     - -3.3709 uV
      - ss_cold_rclow vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -4.2168 uV
+     - -3.3709 uV
      - ss_cold_rclow vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.4173 uV
-     - ss_cold_rclow rail=1 vin=0.005
+     - -0.20014 uV
+     - ss_cold_rclow rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 3.6407 uV
+     - 3.8412 uV
      - ss_cold_rclow delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00043252 uV
+     - 0.00042758 uV
      - ss_cold_rclow delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -13798 uV
+     - -13778 uV
      - ss_cold_rclow vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -171,14 +171,14 @@ The rows at ff_hot_lowv are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.282 us
+     - 11.29 us
      - ff_hot_lowv
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 63.582 deg
-     - ff_hot_lowv closed=1
+     - 66.809 deg
+     - ff_hot_lowv closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -189,13 +189,13 @@ The rows at ff_hot_lowv are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1959.6 kHz
+     - 1965.1 kHz
      - ff_hot_lowv vin=0.005
      - met on the schematic
    * - gain
      - OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output
      - at least 100
-     - 96.161 dB
+     - 96.16 dB
      - ff_hot_lowv vin=0.005
      - missed on the schematic
    * - gain
@@ -207,19 +207,19 @@ The rows at ff_hot_lowv are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 63.472 deg
+     - 63.349 deg
      - ff_hot_lowv vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 45.408 nV/rtHz
+     - 45.407 nV/rtHz
      - ff_hot_lowv
      - met on the schematic
    * - loop_null2
      - Phase margin of the OP2 nulling loop in the null OP2 step
      - at least 50
-     - 81.992 deg
+     - 81.984 deg
      - ff_hot_lowv
      - met on the schematic
    * - loop_null2
@@ -231,13 +231,13 @@ The rows at ff_hot_lowv are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 63.56 deg
+     - 63.553 deg
      - ff_hot_lowv
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 67.009 deg
+     - 67.002 deg
      - ff_hot_lowv vin=0.07
      - met on the schematic
    * - loop_null1
@@ -249,55 +249,55 @@ The rows at ff_hot_lowv are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 9.4238 uV
+     - 8.0653 uV
      - ff_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.29779 uV
+     - 0.29556 uV
      - ff_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 33.288 uV
+     - 33.148 uV
      - ff_hot_lowv dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -18.728 uV
+     - -18.748 uV
      - ff_hot_lowv vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -18.728 uV
+     - -18.748 uV
      - ff_hot_lowv vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 1.0681 uV
+     - 1.2734 uV
      - ff_hot_lowv rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 6.8188 uV
+     - 7.1474 uV
      - ff_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.0024345 uV
+     - 0.0024014 uV
      - ff_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -13999 uV
+     - -13986 uV
      - ff_hot_lowv vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -318,14 +318,14 @@ The rows at ss_hot_lowv are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.838 us
+     - 11.843 us
      - ss_hot_lowv
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 65.133 deg
-     - ss_hot_lowv closed=1
+     - 68.869 deg
+     - ss_hot_lowv closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -336,7 +336,7 @@ The rows at ss_hot_lowv are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1017.4 kHz
+     - 1019.5 kHz
      - ss_hot_lowv vin=0.005
      - met on the schematic
    * - gain
@@ -354,19 +354,19 @@ The rows at ss_hot_lowv are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 70.187 deg
+     - 70.1 deg
      - ss_hot_lowv vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 52.648 nV/rtHz
+     - 52.647 nV/rtHz
      - ss_hot_lowv
      - met on the schematic
    * - loop_null2
      - Phase margin of the OP2 nulling loop in the null OP2 step
      - at least 50
-     - 81.779 deg
+     - 81.772 deg
      - ss_hot_lowv
      - met on the schematic
    * - loop_null2
@@ -378,13 +378,13 @@ The rows at ss_hot_lowv are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 62.628 deg
+     - 62.623 deg
      - ss_hot_lowv
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 65.415 deg
+     - 65.41 deg
      - ss_hot_lowv vin=0.07
      - met on the schematic
    * - loop_null1
@@ -396,55 +396,55 @@ The rows at ss_hot_lowv are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 5.8345 uV
+     - 5.4078 uV
      - ss_hot_lowv vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.28015 uV
-     - ss_hot_lowv vin=0.005, 3sigma of 10 samples
+     - 0.24193 uV
+     - ss_hot_lowv vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 13.012 uV
+     - 10.196 uV
      - ss_hot_lowv dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - 12.867 uV
-     - ss_hot_lowv vin=0.005 vos1=-0.009
+     - -9.4006 uV
+     - ss_hot_lowv vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - 12.867 uV
-     - ss_hot_lowv vdd=1.7 vin=0.005 vos1=-0.009
+     - -9.4006 uV
+     - ss_hot_lowv vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - 0.63034 uV
+     - 0.81838 uV
      - ss_hot_lowv rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 7.9024 uV
+     - 8.3431 uV
      - ss_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00079246 uV
+     - 0.0007828 uV
      - ss_hot_lowv delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -14011 uV
+     - -13973 uV
      - ss_hot_lowv vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -465,14 +465,14 @@ The rows at ff_cold_rchigh are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 13.175 us
+     - 13.17 us
      - ff_cold_rchigh
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 63.373 deg
-     - ff_cold_rchigh closed=1
+     - 69.355 deg
+     - ff_cold_rchigh closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -483,7 +483,7 @@ The rows at ff_cold_rchigh are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1259.1 kHz
+     - 1261.9 kHz
      - ff_cold_rchigh vin=0.005
      - met on the schematic
    * - gain
@@ -501,19 +501,19 @@ The rows at ff_cold_rchigh are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 66.059 deg
+     - 65.984 deg
      - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 42.412 nV/rtHz
+     - 42.411 nV/rtHz
      - ff_cold_rchigh
      - met on the schematic
    * - loop_null2
      - Phase margin of the OP2 nulling loop in the null OP2 step
      - at least 50
-     - 83.039 deg
+     - 83.04 deg
      - ff_cold_rchigh
      - met on the schematic
    * - loop_null2
@@ -525,13 +525,13 @@ The rows at ff_cold_rchigh are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 65.037 deg
+     - 65.042 deg
      - ff_cold_rchigh
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 65.722 deg
+     - 65.726 deg
      - ff_cold_rchigh vin=0.07
      - met on the schematic
    * - loop_null1
@@ -543,55 +543,55 @@ The rows at ff_cold_rchigh are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - 15.203 uV
+     - -2.8764 uV
      - ff_cold_rchigh vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 2.1981 uV
-     - ff_cold_rchigh vin=0.005, 3sigma of 10 samples
+     - 0.35696 uV
+     - ff_cold_rchigh vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 4.4181 uV
+     - 4.293 uV
      - ff_cold_rchigh dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -6.7386 uV
-     - ff_cold_rchigh vin=0.005 vos1=0.009
+     - 5.2267 uV
+     - ff_cold_rchigh vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - 8.0068 uV
+     - 5.6922 uV
      - ff_cold_rchigh vdd=1.7 vin=0.005 vos1=-0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.92281 uV
+     - -1.8718 uV
      - ff_cold_rchigh rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 8.7207 uV
+     - 8.9364 uV
      - ff_cold_rchigh delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.0004049 uV
+     - 0.00039911 uV
      - ff_cold_rchigh delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -23632 uV
+     - -23631 uV
      - ff_cold_rchigh vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -612,13 +612,13 @@ The rows at sf are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.9 us
+     - 11.924 us
      - sf
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 65.316 deg
+     - 69.863 deg
      - sf closed=2
      - met on the schematic
    * - loop_vref
@@ -630,7 +630,7 @@ The rows at sf are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1637.8 kHz
+     - 1642 kHz
      - sf vin=0.005
      - met on the schematic
    * - gain
@@ -648,19 +648,19 @@ The rows at sf are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 65.88 deg
+     - 65.79 deg
      - sf vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 44.807 nV/rtHz
+     - 44.806 nV/rtHz
      - sf
      - met on the schematic
    * - loop_null2
      - Phase margin of the OP2 nulling loop in the null OP2 step
      - at least 50
-     - 81.903 deg
+     - 81.902 deg
      - sf
      - met on the schematic
    * - loop_null2
@@ -672,13 +672,13 @@ The rows at sf are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 64.086 deg
+     - 64.088 deg
      - sf
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 65.56 deg
+     - 65.562 deg
      - sf vin=0.07
      - met on the schematic
    * - loop_null1
@@ -690,55 +690,55 @@ The rows at sf are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -4.1387 uV
+     - -2.63 uV
      - sf vin=0.07, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.30652 uV
+     - 0.29921 uV
      - sf vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 3.3199 uV
+     - 3.1698 uV
      - sf dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -3.8144 uV
+     - -3.7056 uV
      - sf vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -4.0986 uV
+     - -3.9985 uV
      - sf vdd=1.7 vin=0.005 vos1=0.009
      - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -1.054 uV
+     - -1.9056 uV
      - sf rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 6.3161 uV
+     - 6.5936 uV
      - sf delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00048869 uV
+     - 0.00048195 uV
      - sf delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -18865 uV
+     - -18802 uV
      - sf vin=0.005 vstep=0.065
      - missed on the schematic
 
@@ -759,14 +759,14 @@ The rows at fs are given below.
    * - startup
      - Bias start-up from a 10 us supply ramp to within 2 % of final current
      - at most 20
-     - 11.687 us
+     - 11.685 us
      - fs
      - met on the schematic
    * - loop_vref
      - Phase margin of the vref buffer, loaded by both hold networks, either hold closed
      - at least 50
-     - 64.618 deg
-     - fs closed=1
+     - 69.024 deg
+     - fs closed=2
      - met on the schematic
    * - loop_vref
      - vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T))
@@ -777,7 +777,7 @@ The rows at fs are given below.
    * - ac
      - Closed-loop -3 dB bandwidth at gain 20 into 10 pF
      - at least 200
-     - 1641.5 kHz
+     - 1645.8 kHz
      - fs vin=0.005
      - met on the schematic
    * - gain
@@ -795,19 +795,19 @@ The rows at fs are given below.
    * - loop_signal
      - Phase margin of the signal loop, gain 20 into 10 pF
      - at least 50
-     - 66.349 deg
+     - 66.256 deg
      - fs vin=0.07
      - met on the schematic
    * - noise
      - Input noise density at 10 kHz, amplify phase, estimate from .noise
      - at most 60
-     - 44.328 nV/rtHz
+     - 44.327 nV/rtHz
      - fs
      - met on the schematic
    * - loop_null2
      - Phase margin of the OP2 nulling loop in the null OP2 step
      - at least 50
-     - 82.334 deg
+     - 82.328 deg
      - fs
      - met on the schematic
    * - loop_null2
@@ -819,13 +819,13 @@ The rows at fs are given below.
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step
      - at least 50
-     - 64.328 deg
+     - 64.326 deg
      - fs
      - met on the schematic
    * - loop_null1
      - Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out)
      - at least 50
-     - 65.774 deg
+     - 65.772 deg
      - fs vin=0.07
      - met on the schematic
    * - loop_null1
@@ -837,54 +837,54 @@ The rows at fs are given below.
    * - hold
      - Input offset after auto-zero, worst over the hold interval, 3 sigma
      - at least -50, at most 50
-     - -4.797 uV
+     - -3.3914 uV
      - fs vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset drift across one hold interval at 125 C, fast corner, 3 sigma
      - at least -20, at most 20
-     - 0.27412 uV
+     - 0.26785 uV
      - fs vin=0.005, 3sigma of 10 samples
      - met on the schematic
    * - hold
      - Offset after auto-zero with a 9 mV threshold shift on one OP2 input device
      - at least -50, at most 50
-     - 7.9318 uV
+     - 7.8945 uV
      - fs dvt_op2=0.009 vin=0.005
      - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign
      - at least -50, at most 50
-     - -4699.5 uV
+     - -5.5733 uV
      - fs vin=0.005 vos1=0.009
-     - missed on the schematic
+     - met on the schematic
    * - hold
      - Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V
      - at least -50, at most 50
-     - -7246.3 uV
+     - -6.5631 uV
      - fs vdd=1.7 vin=0.005 vos1=0.009
-     - missed on the schematic
+     - met on the schematic
    * - hold
      - Offset over the hold interval with OP2's output pulled to either rail
      - at least -50, at most 50
-     - -0.41682 uV
-     - fs rail=1 vin=0.005
+     - 0.33498 uV
+     - fs rail=-1 vin=0.005
      - met on the schematic
    * - hold
      - Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval
      - at least -50, at most 50
-     - 5.7664 uV
+     - 6.0247 uV
      - fs delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1
      - at least -5, at most 5
-     - 0.00051568 uV
+     - 0.00050886 uV
      - fs delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065
      - met on the schematic
    * - hold
      - Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens
      - at least -50, at most 50
-     - -18852 uV
+     - -18813 uV
      - fs vin=0.005 vstep=0.065
      - missed on the schematic

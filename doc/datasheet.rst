@@ -173,7 +173,8 @@ The IP is specified and characterised over the conditions in the table below.
 
 The benches feed the shunt voltage through 100 ohm and 1 pF, and drive every
 switch control and ``blank`` through 1 kohm with 1 ns edges. They run at the
-three corners in the table below. Mismatch rows use fixed seeds.
+first three corners in the table below, and the acquisition rows of run C
+(section 4) at all five. Mismatch rows use fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +200,16 @@ three corners in the table below. Mismatch rows use fixed seeds.
      - 1.9 V
      - 125 C
      - low
+   * - ss_hot_lowv_rctyp
+     - ss
+     - 1.7 V
+     - 125 C
+     - typical
+   * - ff_hot_lowv_rctyp
+     - ff
+     - 1.7 V
+     - 125 C
+     - typical
 
 4 Electrical characteristics
 ============================
@@ -209,7 +220,7 @@ their SPICE netlists with estimated wire loads between the blocks. That source
 is called extracted core below, although ``signoff`` labels such a mixed
 netlist schematic. A bench that holds neither drawn cell is called schematic.
 
-The figures come from the two runs in the table below, made on the present
+The figures come from the three runs in the table below, made on the present
 design. The plots are drawn from the run folders of run A by
 ``make datasheet_plots`` (``tools/datasheet_plots.py``).
 
@@ -227,6 +238,9 @@ design. The plots are drawn from the run folders of run A by
    * - B
      - ``signoff run signoff/az_core.toml``
      - DRC, LVS, extraction, drawn core alone
+   * - C
+     - ``signoff run signoff/acquire.toml``
+     - acquisition from power-up, system bench at five corners
 
 The electrical characteristics of run A are given below. They are written by
 ``make results`` (``tools/results.py``) from the run's ``report.json`` and its
@@ -237,6 +251,12 @@ run folders, and name the commit whose files the run read.
 The row of run B is given below, written in the same way.
 
 .. include:: results_az_core.rst
+
+The rows of run C are given below, written in the same way. Each run starts
+from a 10 us supply ramp with both holds discharged and OP1 started ``vos1``
+off by a source in series with its non-inverting input (section 6.8).
+
+.. include:: results_acquire.rst
 
 The noise row is the amplify-phase density from ``.noise``, as the
 specification states. ngspice has no periodic noise analysis, and devices are
@@ -267,13 +287,15 @@ model's folded estimate at each corner as a dotted line.
 
    Input-referred noise density, amplify phase, from ``.noise``, extracted core.
 
-The offset of the whole circuit over the first frames is shown below (run A).
-Each point is the mean of V(inp) - V(inn) over one clock period, and the grey
-bands are the correct steps.
+The offset of the whole circuit over the first frames from power-up is shown
+below (run A). Each point is the mean of V(inp) - V(inn) over one clock period,
+and the grey bands are the correct steps. The supply ramps up over the first
+10 us, and ``rst_n`` is released at 20 us.
 
 .. figure:: datasheet_offset.png
 
-   Offset of the whole circuit at tt, 5 and 70 mV, two mismatch samples each.
+   Offset of the whole circuit at tt from power-up, 5 and 70 mV, two mismatch
+   samples each.
 
 The offset before and after nulling and the output glitch of every system run
 are shown below (run A).
@@ -305,28 +327,28 @@ is repeated below in uV at the input, for OP1 and OP2 offsets 9 mV apart at a
      - Share
    * - OP2 finite gain
      - -4.38
-     - -3.59
-     - -12.28
+     - -3.60
+     - -12.29
      - 8
    * - Settling of the correct OP1 step
-     - -0.05
-     - 0.50
+     - -0.01
+     - 0.24
      - 0.01
      - 1
    * - Settling of the null OP2 step, passed on
      - -0.03
-     - -0.20
+     - -0.21
      - -0.01
      - 1
    * - Injection on hold1 after dummies
-     - 0.22
-     - 0.16
-     - 0.11
+     - 0.21
+     - 0.15
+     - 0.10
      - 5
    * - OP2 residual, injection and droop on hold2
-     - -0.62
-     - -0.48
-     - -0.70
+     - -0.61
+     - -0.47
+     - -0.69
      - 5
    * - Droop of hold1 over the hold interval
      - -0.30
@@ -334,9 +356,9 @@ is repeated below in uV at the input, for OP1 and OP2 offsets 9 mV apart at a
      - -0.64
      - 5
    * - Total
-     - -5.56
-     - -4.25
-     - -13.68
+     - -5.53
+     - -4.53
+     - -13.69
      - 25
 
 OP2's finite gain leaves more than its 8 uV share at ff_hot, where OP2's gain is
@@ -477,10 +499,10 @@ extracted core) ``corr1`` closes 22.6 us after ``blank`` falls, and opens 4.5 us
 later.
 
 With ``blank`` held for ten frames (320 us) from count 13.5 over a flat 5 mV
-shunt at ff_hot, the offset over the last frame of the wait is 0.51 uV and
+shunt at ff_hot, the offset over the last frame of the wait is 0.56 uV and
 ``stale`` is high from 66 clocks after the last correction until ``blank``
 falls. The restarted frame closes ``corr1`` 23.0 us after the fall, ``stale``
-is low over the hold interval after it, and the offset there is 0.61 uV (rows
+is low over the hold interval after it, and the offset there is 0.56 uV (rows
 ``blank_held_*``, run A, extracted core).
 
 6.4 stale
@@ -502,7 +524,7 @@ it to learn that OP1's correction has not been renewed.
 reset, 98 clocks after the first rising edge past the release of ``rst_n``, and
 stays high until the next reset. A withheld frame does not count, so ``blank``
 in the first frames delays it. In the system bench ``rst_n`` is released at
-2 us and ``ready`` rises at 100.5 us at every corner (run A).
+20 us and ``ready`` rises at 118.5 us at every corner (run A).
 
 6.6 Reset
 ---------
@@ -511,8 +533,8 @@ in the first frames delays it. In the system bench ``rst_n`` is released at
 once and, through them, every other register, so every switch opens,
 ``busy`` and ``ready`` fall and ``stale`` rises without a clock. The release
 passes through the two flip-flops, so counting starts two clocks after the first
-rising edge past the release. In the system bench that edge is at 2.5 us, and count 0 of the first
-frame is at 4.5 us. A release of ``rst_n`` within the recovery time of the reset
+rising edge past the release. In the system bench that edge is at 20.5 us, and count 0 of the first
+frame is at 22.5 us. A release of ``rst_n`` within the recovery time of the reset
 flip-flops before a rising edge can move every later time by one clock, so a
 bench or a controller must take its windows from ``busy`` or from the switch
 controls and never from fixed times.
@@ -534,19 +556,47 @@ therefore keep the rules below.
 
 An edge that breaks the contract is corrected by the next frame, so its error
 lasts one hold interval. A 5 to 70 mV step 0.5 us before ``corr1`` opens leaves
--18862 uV over that interval at tt, and -43.0 uV over the next one at ss_cold
+-18806 uV over that interval at tt, and -1.23 uV over the next one at ss_cold
 and within 0.6 uV at tt and ff_hot (run A, hold and load_edge).
 Only the ping-pong variant, which is not built, would remove that limit for
 edges that cannot wait, such as a short-circuit turn-off.
 
+6.8 Power-up and acquisition
+----------------------------
+
+At power-up both holds are discharged, and OP1 starts at its own offset. The
+first correct step charges ``holdn`` to vref and ``holdp`` to OP2's output,
+and the correct loop takes OP1's error out within the first two correct
+steps. ``rst_n`` must stay low until the bias has started, which takes at most
+20 us from a 10 us supply ramp (row ``startup``), and the benches release it
+at 20 us.
+
+OP2 runs open loop in the sense step, so an input error of OP1 beyond about
+1.4 mV would drive ``out2`` out of the hold window within the step, and a
+negative one would wind OP2's driver up and let the correct step pull OP1's
+hold to ground. A clamp in OP2 therefore holds ``out2`` at the bottom of the
+hold window while ``sense1`` is closed and ``corr1`` open (0.17 to 0.21 V at
+every corner, from a tap at 0.45 vref), and keeps OP2's driver at its working
+level, so that every correct step starts from OP2's linear range. The clamp is
+released a few ns before OP1's hold closes and engaged a few ns after it has
+opened. It draws 1.1 uA.
+
+From power-up at a 5 mV shunt, with OP1 started 3.5, 5, 7 or 9 mV off with its
+input error negative, or 9 mV off the other way, the offset over the hold
+intervals after the third and fourth correct steps is within 17.7 uV at every
+corner of run C, the worst -17.68 uV at ff, 125 C, 1.7 V with 9 mV, and it
+drifts by at most 0.69 uV across one of them there (extracted core). With
+OP1's error positive, ``out`` starts at ground, so the error before the first
+correct step reads the shunt voltage and not OP1's offset.
+
 7 Output glitch
 ===============
 
-When ``corr1`` closes, OP2's output, which has run open-loop through the sense
-step at OP2's own hold level, shares its charge with the 5 pF hold. The hold
-jumps by a part of 20 (Vos1 - Vos2), and the correct OP1 loop pulls it back
-within the step. ``out`` therefore carries a glitch in every correct step, whose
-size follows the offset difference of the two amplifiers and so differs from
+When ``corr1`` closes, OP2's output, which has run open loop through the sense
+step near OP2's own hold level, or at the clamp of section 6.8, drives the
+5 pF hold towards its own level. The hold jumps by up to 20 (Vos1 - Vos2), and
+the correct OP1 loop pulls it back within the step. ``out`` therefore carries a
+glitch in every correct step, whose size follows the offset difference of the two amplifiers and so differs from
 sample to sample. At 5 mV input OP1 can reach ground and must recover within the
 step.
 
@@ -564,28 +614,28 @@ given in the table below.
      - glitch_mv, samples 1 and 2
    * - tt
      - 5 mV
-     - 6.12 and 61.96
+     - 4.05 and 59.00
    * - tt
      - 70 mV
-     - 6.39 and 77.36
+     - 4.16 and 72.52
    * - ss_cold
      - 5 mV
-     - 9.46 and 62.19
+     - 9.05 and 61.43
    * - ss_cold
      - 70 mV
-     - 10.04 and 72.67
+     - 9.60 and 71.57
    * - ff_hot
      - 5 mV
-     - 5.42 and 62.34
+     - 5.75 and 49.83
    * - ff_hot
      - 70 mV
-     - 4.54 and 86.68
+     - 7.59 and 64.85
 
 The glitch lies inside the correct step, which ``busy`` covers. In the system
 runs of run A the clock-period mean of OP1's input error in the last clock
-before the fourth ``corr1`` opens is within 1.4 uV of its mean in the first
+before the fourth ``corr1`` opens is within 1.1 uV of its mean in the first
 clock of the hold interval, except at ss_cold, 5 mV, sample 2, where the two
-means are 7.9 and -0.6 uV. OP1 has therefore recovered within the step.
+means are 7.3 and -0.6 uV. OP1 has therefore recovered within the step.
 
 8 Layout
 ========
@@ -663,30 +713,19 @@ the project is met in runs A and B.
        (110.6 dB, run A).
    * - Offset after a 5 to 70 mV load step 0.5 us before corr1 opens
        (``hold_load_step``)
-     - -18862 uV at tt (run A)
+     - -18806 uV at tt (run A)
      - The step breaks the load driver contract of section 6.7. OP1 is still
        slewing when ``corr1`` opens, and the correct step stores its input
        error as offset for that hold interval. The next frame takes it out
-       (-43.0 uV at ss_cold, ``hold_load_step_recovery``, run A). Only the
+       (-1.23 uV at ss_cold, ``hold_load_step_recovery``, run A). Only the
        ping-pong variant, which is not built, removes it for edges that cannot
        wait.
    * - Ramped edge with ``blank`` low (``load_edge_ramp_unannounced``)
-     - -968.5 uV at tt, -1280.9 uV at ss_cold and -746.3 uV at ff_hot,
+     - -968.6 uV at tt, -1280.9 uV at ss_cold and -746.6 uV at ff_hot,
        run A
      - An expected miss. The ramp runs through the correct step, which stores
        OP1's lag for one hold interval. Only the ping-pong variant, which is not
        built, removes it.
-   * - Correction from a negative input error of OP1 beyond about 50 uV
-       (``correct_loop_recovery``)
-     - 4920 uV after two frames from a start 3.5 mV off at tt, and -4700 uV
-       with OP1 and OP2 offsets 9 mV apart at the crossing fs, on the
-       schematic (design notes 13.2 and ``make crossings``), outside runs A
-       and B
-     - OP2 runs open loop in the sense step and rails. The correct step then
-       pulls the hold to about 20 mV, throws OP1's output to ground, and
-       recovers from the 5 mV shunt at only 0.13 V/us, so the error can repeat
-       in every frame. The cure lies in the nulling sequence or in OP2's swing
-       in the sense step, and it is not built.
    * - Ping-pong variant for fast short-circuit detection
        (``ping_pong_variant``)
      - not built

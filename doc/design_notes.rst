@@ -886,12 +886,106 @@ of the recovering sign. The hold rows at tt, ss_cold and ff_hot and the
 mismatch samples are met, but a start of a few millivolts with the wrong sign
 at 5 mV is not corrected within the two frames of the bench, and the crossing
 fs misses ``hold_diff_9mv`` (-4700 uV, and -7246 uV at 1.7 V, ``make crossings``). The cure lies in
-the nulling sequence or in OP2 (for example an output held within the hold
-window of 0.15 to 0.65 V during the sense step, or a correct step that starts
-with OP2 in its linear range), not in OP1's gain, and it is listed in
-``signoff/pending``.
+OP2's swing in the sense step, not in OP1's gain (section 13.5).
 
-The same mechanism sets the thinnest margin of the sign-off run on the
-extracted core: ``hold_load_step_recovery`` gives -43.0 uV at ss_cold against
-+-50 uV (``signoff run signoff/stayzero.toml``), where the frame after the
-stored load step starts with an error of -18.9 mV.
+The same mechanism set the thinnest margin of the sign-off run of commit
+ce65290 on the extracted core: ``hold_load_step_recovery`` gave -43.0 uV at
+ss_cold against +-50 uV, where the frame after the stored load step starts
+with an error of -18.9 mV.
+
+13.4 Acquisition from power-up
+------------------------------
+
+The system bench started from the DC operating point, in which OP1's hold
+nodes float at the level that gmin stepping picks. Every start of its mismatch
+samples lay on the side of the error that the correct loop takes out at once,
+so no whole-circuit bench could show the loop caught at the low rail. The
+bench now starts as a chip does. The supply ramps from zero in 10 us through
+10 ohm with every node at zero and both holds discharged, ``rst_n`` is released
+once the bias is up, and OP1's start offset comes from a series source at its
+non-inverting input (``vos1``, positive for a negative input error), as in the
+hold bench. ``load_edge`` starts from the same ramp.
+
+``signoff/acquire.toml`` judges the worst clock-period mean over the hold
+intervals after the third and fourth correct steps at a 5 mV shunt, with vos1
+of 3.5, 5, 7, 9 and -9 mV, at tt, ss_cold and ff_hot and at ss and ff with
+1.7 V, 125 C and typical poly and MIM. On the design before the clamp of
+section 13.5 (commit fd7d4de, ``signoff run signoff/acquire.toml``, extracted
+core, with ``rst_n`` released at 12 us) the cases in the table below missed
+``acquire_5mv``. The caught loop repeated the same frame, and
+``acquire_drift_hot_lowv`` gave -1172.2 uV across one hold interval with
+vos1 = 5 mV at ff. Every other case was met, the worst at -15.0 uV (ss_cold,
+3.5 mV). With poly and MIM high at ss, or low at ff, at the same supply and
+temperature, every start was corrected within two correct steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Corner
+     - vos1
+     - ``acquired_uv``
+   * - ss, 1.7 V, 125 C, typical poly and MIM
+     - 5, 7 and 9 mV
+     - -6942.7, -7134.6 and -1019.7
+   * - ff, 1.7 V, 125 C, typical poly and MIM
+     - 5 and 7 mV
+     - -6887.0 and -6915.6
+
+13.5 Clamp of OP2's output in the sense step
+--------------------------------------------
+
+OP2 now carries a clamp that acts only in the sense step. An NMOS from OP2's
+first-stage node to its output passes the first stage's current into the
+output once the output falls to the clamp level, so the driver's gate stays at
+its working level and the output stays near the bottom of the hold window.
+When ``corr1`` closes, the correct step therefore starts from OP2's linear
+range, and the hold moves towards its null at the rate that the loop sets. The
+clamp's gate takes the level of a replica diode only while ``sense1`` is high
+and ``corr1`` has been low for two slow inverter stages, so it falls before
+OP1's hold closes and rises after the hold has opened, and at all other times
+it is held at vss. The attempts are given below, each with the system bench
+on the extracted core and OP1 started 5 mV off unless stated.
+
+1. Three series switches between the first-stage node and a clamp device whose
+   gate stood on a replica over 200 kohm, fed from OP2's bias mirror. It met
+   the failing cases of section 13.4 (-4.4 and -7.7 uV at ss, -5.8 and
+   -10.4 uV at ff with 5 and 7 mV, ``signoff sim``), but it left three
+   short-channel switches on OP2's integrating node while the clamp was off.
+2. The same level, with the clamp's gate switched instead, so that only a
+   long device touches the first-stage node. ``signoff run
+   signoff/acquire.toml`` met every case (worst -17.55 uV at ff, 125 C, 1.7 V
+   with 9 mV). The level followed the constant-gm current, though, and lay at
+   0.175 V at ss_cold but 0.376 V at ff_hot, and the clamp's weak-inversion
+   tail lifted ``out2`` from 0.417 to 0.514 V in the sense step of every frame
+   of a nominal part at ff_hot. The glitch of its correct step was 95.3 mV
+   against 5.4 mV in the run of commit ce65290 (``signoff run
+   signoff/stayzero.toml``, ff_hot, 5 mV, sample 1).
+3. The replica straight on vss, about 0.04 V: the first correct step at
+   ss_cold ended 5.1 mV short, and every frame repeated it (-6295 to -8907 uV
+   with 5 to 9 mV). The hold, pulled to the clamp level, has too far to climb
+   at the rate that the 5 mV shunt alone gives OP2.
+4. The replica on 50 kohm, 0.07 V at ss_cold: met, but the first correct step
+   at ss_cold ended 98.6 uV short.
+5. As built: the replica carries 0.1 uA and stands on a tap at 0.45 vref
+   (220 kohm over 180 kohm, 1 uA from vref), which puts ``out2`` at 0.17 to
+   0.21 V at every corner. The first correct step at ss_cold ends within
+   5.4 uV, and the glitch of the two ff_hot samples is 5.7 and 49.8 mV
+   (``signoff sim``).
+
+The figures after the clamp come from ``signoff run`` of each configuration on
+commit 0031aa8 (extracted core), with ``rst_n`` released at 20 us. Both rows of
+``signoff/acquire.toml`` are met in every case, ``acquire_5mv`` at -17.68 uV
+at worst (ff, 125 C, 1.7 V with 9 mV) and ``acquire_drift_hot_lowv`` at
+-0.69 uV. ``hold_load_step_recovery``, whose frame starts 18.8 mV off on the
+same side, gives -0.26, -1.23 and 0.57 uV at tt, ss_cold and ff_hot (-0.4 and
+-43.0 uV at tt and ss_cold before). The hold bench on the schematic at tt with
+vos1 = 3.5 mV gives -1.41 uV (4920 uV before, ``signoff sim``), and
+``hold_diff_9mv`` at the crossing fs -5.57 uV and -6.56 uV at 1.7 V (-4700 and
+-7246 uV before, ``make crossings``). The rows that were met stay met. The margins of the correct OP1 and null OP2 loops moved by
+0.02 deg at most, and that of the vref buffer rose from 62.3 to 65.9 deg at ff_hot
+with the divider's load. The model meets its cases within 0.98, 3.13 and
+3.73 uV at tt, ss_cold and ff_hot (1.15, 8.80 and 3.66 uV before), and five
+cases count at ss_cold instead of six. The supply current at tt rose by
+1.15 uA to 76.70 uA, and the output glitch of the system bench's samples lies
+between 4.05 and 72.52 mV.

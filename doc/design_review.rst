@@ -321,8 +321,8 @@ that covers each.
      - Physical cases only, at least three a corner, among them the edge
        between correct steps and OP1 and OP2 offsets 9 mV apart at 1.7 V.
        OP1's finite-gain term has its own row.
-     - ``model_agreement`` (1.1, 8.8 and 3.7 uV at tt, ss_cold and ff_hot)
-       and ``model_edge`` (0.21, 0.88 and 0.08 uV) at every corner (bench
+     - ``model_agreement`` (0.98, 3.1 and 3.7 uV at tt, ss_cold and ff_hot)
+       and ``model_edge`` (-0.20, 0.42 and -0.39 uV) at every corner (bench
        ``model``, ``signoff run signoff/stayzero.toml``, extracted core), and
        ``tests/test_model.py``, which shows that a model without its
        finite-gain terms fails ``model_edge`` and that a model predicting zero
@@ -333,7 +333,7 @@ that covers each.
      - serious
      - OP1 with a folded-cascode first stage, the row at every corner, and a
        coupling figure of its own.
-     - ``edge_after_correct`` (6.2, 6.0 and 8.1 uV at tt, ss_cold and
+     - ``edge_after_correct`` (6.6, 6.5 and 8.6 uV at tt, ss_cold and
        ff_hot) and ``edge_coupling`` (-0.21 uV at worst), both at every
        corner on the extracted core (``signoff run signoff/stayzero.toml``).
    * - 15
@@ -355,12 +355,12 @@ that covers each.
      - A withheld frame is abandoned and restarts at count 0 two clocks after
        the synchronised ``blank`` falls. The new output ``stale`` is high
        while the last completed correction is more than 64 clocks old.
-     - ``blank_held_offset`` (0.51 uV over the last of ten frames of
+     - ``blank_held_offset`` (0.56 uV over the last of ten frames of
        ``blank``), ``blank_held_stale`` (1), ``blank_held_restart``
        (23.0 us), ``blank_held_fresh`` (0), ``blank_held_recovery``
-       (0.61 uV) and ``blank_held_skips`` (1) at ff_hot (bench
+       (0.56 uV) and ``blank_held_skips`` (1) at ff_hot (bench
        ``load_edge``, ``signoff run signoff/stayzero.toml`` of commit
-       ce65290, extracted core), and the cases of ``seq_bench`` with
+       0031aa8, extracted core), and the cases of ``seq_bench`` with
        ``blank`` held over ten frames, released in each step and asserted
        during reset.
    * - 17
@@ -385,18 +385,26 @@ that covers each.
        with only ``short2`` closed and restarts at count 0, so OP2 is nulled
        again before OP1 is corrected.
      - The ``blank_held`` rows with ``blank`` rising at count 13.5, and
-       ``blank_late_recovery`` (0.61 uV) and ``blank_late_skips`` (1) with
+       ``blank_late_recovery`` (0.56 uV) and ``blank_late_skips`` (1) with
        ``blank`` rising 0.1 us before count 17, which the last edge of the
        window sees, at ff_hot (bench ``load_edge``, extracted core). The
        cases of ``seq_bench`` raise ``blank`` at count 13.5 and either side
        of the edge of count 17, and see every count of the window abandon a
        frame.
+   * - 19
+     - From power-up, OP1 started 5 to 7 mV off, error negative, was caught at
+       the low rail every frame at ss and ff, 125 C, 1.7 V.
+     - serious
+     - OP2's output clamped in the sense step.
+     - ``acquire_5mv``, ``acquire_drift_hot_lowv`` (``signoff run
+       signoff/acquire.toml``).
 
 6 Results
 =========
 
 The covering runs above are part of ``signoff run signoff/stayzero.toml``,
-``signoff run signoff/az_core.toml``, ``make crossings`` and ``make test``, and
+``signoff run signoff/az_core.toml``, ``signoff run signoff/acquire.toml``,
+``make crossings`` and ``make test``, and
 their figures are in the README's table of results and in
 ``doc/datasheet.rst``. Benches that hold az_core or the hold network simulate
 the extraction of the drawn cells. Rows that are still missed are listed in

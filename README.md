@@ -35,7 +35,9 @@ Each frame runs seven steps: short OP2 (5 clocks), null OP2 (5), store (4),
 sense OP1 (5), correct OP1 (5), store (4) and repeat (4). A switch opens on the
 rising clock edge that starts a step and closes on the falling edge half a clock
 later, so null2 and corr1 are closed 4.5 us and OP1's correction is held for
-27.5 us. `ready` rises at the start of the fourth frame after reset. A frame
+27.5 us. OP2 runs open loop in the sense step, and a clamp holds its output
+in the hold window there, so that every correct step starts from OP2's linear
+range. `ready` rises at the start of the fourth frame after reset. A frame
 whose correct step `blank` withholds waits and starts again at count 0 once
 `blank` has fallen.
 
@@ -45,7 +47,7 @@ subcircuit in `ip/`, except the divider, which `tools/gen_fbnet.py` types out.
 | Cell | File | Contents |
 |---|---|---|
 | `az_core` | `ip/az_core.spice`, `ip/op1.spice`, `layout/az_core.tcl`, `layout/op1.tcl` | OP1 (folded cascode and Miller second stage) with its adjust pair and its hold network, drawn |
-| `op2` | `ip/op2.spice` | nulling amplifier, two stages with an NMOS mirror load |
+| `op2` | `ip/op2.spice` | nulling amplifier, two stages with an NMOS mirror load, and a clamp that holds its output in the hold window in the sense step |
 | `hold` | `ip/hold.spice`, `layout/hold.tcl` | differential T-switch hold with half-size dummies, 5 pF a side, drawn |
 | `insw` | `ip/insw.spice` | OP2 input selector, two transmission gates with dummies |
 | `fbnet` | `ip/fbnet.spice` | gain-of-20 divider, 20 matched 10 kohm res_high_po units |
@@ -144,24 +146,24 @@ blocks. Mismatch rows use fixed seeds. The worst value over corners, inputs
 and samples is given.
 
 <!-- results stayzero begin -->
-Written by `tools/results.py` from the report of `signoff run signoff/stayzero.toml` on the files of commit `ce6529065d8e` (verdict OPEN).
+Written by `tools/results.py` from the report of `signoff run signoff/stayzero.toml` on the files of commit `0031aa8b793a` (verdict OPEN).
 
 | Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
-| Input offset after auto-zero, worst over the hold interval, 3 sigma (`offset_after_az`) | +-50 uV | 13.91 uV | ss_cold vin=0.07, 3sigma of 10 samples | met | hold |
-| Offset drift across one hold interval at 125 C, fast corner, 3 sigma (`drift_hot`) | +-20 uV | 0.253 uV | ff_hot vin=0.005, 3sigma of 10 samples | met | hold |
+| Input offset after auto-zero, worst over the hold interval, 3 sigma (`offset_after_az`) | +-50 uV | -6.929 uV | ff_hot vin=0.005, 3sigma of 10 samples | met | hold |
+| Offset drift across one hold interval at 125 C, fast corner, 3 sigma (`drift_hot`) | +-20 uV | 0.2512 uV | ff_hot vin=0.005, 3sigma of 10 samples | met | hold |
 | Closed-loop -3 dB bandwidth at gain 20 into 10 pF (`bandwidth`) | at least 200 kHz | 1317 kHz | ss_cold vin=0.005 | met | ac |
 | Phase margin of the signal loop, gain 20 into 10 pF (`pm_signal`) | at least 50 deg | 59.75 deg | ff_hot vin=0.07 | met | loop_signal |
-| Phase margin of the OP2 nulling loop in the null OP2 step (`pm_null2`) | at least 50 deg | 81.13 deg | ff_hot | met | loop_null2 |
-| Phase margin of the OP1 nulling loop in the correct OP1 step (`pm_null1`) | at least 50 deg | 62.93 deg | ff_hot | met | loop_null1 |
+| Phase margin of the OP2 nulling loop in the null OP2 step (`pm_null2`) | at least 50 deg | 81.12 deg | ff_hot | met | loop_null2 |
+| Phase margin of the OP1 nulling loop in the correct OP1 step (`pm_null1`) | at least 50 deg | 62.92 deg | ff_hot | met | loop_null1 |
 | Input noise density at 10 kHz, amplify phase, estimate from .noise (`noise_10k`) | at most 60 nV/rtHz | 43.18 nV/rtHz | ff_hot | met | noise |
-| Whole circuit, offset after the third auto-zero cycle, typical corner (`function_tt`) | +-50 uV | 1.971 uV | tt vin=0.07 sample 2 | met | system |
-| Whole circuit, offset after the third auto-zero cycle, every corner (`function_corners`) | +-50 uV | 4.438 uV | ff_hot vin=0.005 sample 2 | met | system |
-| Whole circuit, offset before nulling, printed only (`offset_before`) | none | 160.2 uV | tt vin=0.005 sample 1 | printed only | system |
-| Offset after auto-zero at typical, stretch goal, printed only (`offset_stretch`) | +-15 uV | 1.971 uV | tt vin=0.07 sample 2 | stretch, met | system |
-| Supply current at typical, 1.8 V, 27 C, mean over one frame (`supply_current`) | at most 150 uA | 75.55 uA | tt vin=0.005 sample 1 | met | system |
-| Bias start-up from a 10 us supply ramp to within 2 % of final current (`startup`) | at most 20 us | 14.16 us | ss_cold | met | startup |
-| Model against transistors on residual offset after auto-zero (`model_agreement`) | at most 15 uV | 8.805 uV | ss_cold | met | model |
+| Whole circuit, offset after the third auto-zero cycle, typical corner (`function_tt`) | +-50 uV | 1.773 uV | tt vin=0.07 sample 2 | met | system |
+| Whole circuit, offset after the third auto-zero cycle, every corner (`function_corners`) | +-50 uV | 4.235 uV | ff_hot vin=0.005 sample 2 | met | system |
+| Whole circuit, offset before nulling, printed only (`offset_before`) | none | 144.1 uV | tt vin=0.005 sample 1 | printed only | system |
+| Offset after auto-zero at typical, stretch goal, printed only (`offset_stretch`) | +-15 uV | 1.773 uV | tt vin=0.07 sample 2 | stretch, met | system |
+| Supply current at typical, 1.8 V, 27 C, mean over one frame (`supply_current`) | at most 150 uA | 76.7 uA | tt vin=0.005 sample 1 | met | system |
+| Bias start-up from a 10 us supply ramp to within 2 % of final current (`startup`) | at most 20 us | 14.15 us | ss_cold | met | startup |
+| Model against transistors on residual offset after auto-zero (`model_agreement`) | at most 15 uV | 3.725 uV | ff_hot | met | model |
 | Self-checking sequencer bench against its reference model (`seq_bench`) | at most 0 | 0 | no corner | met | seq_bench |
 | Icarus reset test, outputs unknown after reset (`seq_reset`) | at most 0 | 0 | no corner | met | seq_reset |
 | Sequencer setup slack, slow Liberty corner, 5 % derate (`seq_setup_slow`) | at least 0 ns | 297.3 ns | no corner | met | seq_flow |
@@ -171,45 +173,45 @@ Written by `tools/results.py` from the report of `signoff run signoff/stayzero.t
 | Sequencer routed with no violation (`seq_route`) | at most 0 | 0 | no corner | met | seq_flow |
 | OP1's open-loop DC gain in service at 0.1 V out, divider and 10 pF on the output (`op1_gain_low`) | at least 100 dB | 94.66 dB | ff_hot vin=0.005 | not met, pending | gain |
 | OP1's open-loop DC gain in service at 1.4 V out, divider and 10 pF on the output (`op1_gain_high`) | at least 100 dB | 110.6 dB | ff_hot vin=0.07 | met | gain |
-| Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out) (`pm_null1_high`) | at least 50 deg | 63.98 deg | ss_cold vin=0.07 | met | loop_null1 |
+| Phase margin of the OP1 nulling loop in the correct OP1 step, shunt at 70 mV (1.4 V out) (`pm_null1_high`) | at least 50 deg | 64 deg | ss_cold vin=0.07 | met | loop_null1 |
 | Null OP2 loop negative at DC (1 for T > 0 in 1 / (1 + T)) (`null2_sense`) | at least 1 | 1 | tt | met | loop_null2 |
 | Correct OP1 loop negative at DC (1 for T > 0 in 1 / (1 + T)) (`null1_sense`) | at least 1 | 1 | tt | met | loop_null1 |
-| Phase margin of the vref buffer, loaded by both hold networks, either hold closed (`vref_stability`) | at least 50 deg | 62.31 deg | ff_hot closed=1 | met | loop_vref |
+| Phase margin of the vref buffer, loaded by both hold networks, either hold closed (`vref_stability`) | at least 50 deg | 65.89 deg | ff_hot closed=1 | met | loop_vref |
 | vref buffer loop negative at DC (1 for T > 0 in 1 / (1 + T)) (`vref_sense`) | at least 1 | 1 | tt closed=1 | met | loop_vref |
-| Offset after auto-zero with a 9 mV threshold shift on one OP2 input device (`hold_op2_9mv`) | +-50 uV | 2.227 uV | ss_cold dvt_op2=0.009 vin=0.005 | met | hold |
-| Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign (`hold_diff_9mv`) | +-50 uV | -13.06 uV | ss_cold vin=0.005 vos1=0.009 | met | hold |
-| Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V (`hold_diff_9mv_low`) | +-50 uV | -23.57 uV | ff_hot vdd=1.7 vin=0.005 vos1=0.009 | met | hold |
-| Offset over the hold interval with OP2's output pulled to either rail (`hold_rail_case`) | +-50 uV | 0.8488 uV | ff_hot rail=-1 vin=0.005 | met | hold |
-| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval (`edge_after_correct`) | +-50 uV | 8.12 uV | ff_hot delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065 | met | hold |
+| Offset after auto-zero with a 9 mV threshold shift on one OP2 input device (`hold_op2_9mv`) | +-50 uV | 3.278 uV | ss_cold dvt_op2=0.009 vin=0.005 | met | hold |
+| Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, either sign (`hold_diff_9mv`) | +-50 uV | -4.252 uV | ss_cold vin=0.005 vos1=0.009 | met | hold |
+| Offset after auto-zero with OP1 and OP2 offsets 9 mV apart, ff, 125 C, 1.7 V (`hold_diff_9mv_low`) | +-50 uV | -23.6 uV | ff_hot vdd=1.7 vin=0.005 vos1=0.009 | met | hold |
+| Offset over the hold interval with OP2's output pulled to either rail (`hold_rail_case`) | +-50 uV | 1.04 uV | ff_hot rail=-1 vin=0.005 | met | hold |
+| Offset from 3 us after a 5 to 70 mV edge 0.1 us after corr1 opens to the end of the hold interval (`edge_after_correct`) | +-50 uV | 8.589 uV | ff_hot delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065 | met | hold |
 | Change of V(holdp) - V(holdn) of OP1's hold from just before that edge to 3 us after it, referred to the input through k1 (`edge_coupling`) | +-5 uV | -0.2121 uV | tt delay=3.1e-06 tstep=4.71e-05 vin=0.005 vstep=0.065 | met | hold |
-| Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens (`hold_load_step`) | +-50 uV | -18862 uV | tt vin=0.005 vstep=0.065 | not met, pending | hold |
-| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank high until 3 us after it (`load_edge_ramp`) | +-50 uV | 4.394 uV | ff_hot blank=1 ramp=1e-05 vin=0.005 | met | load_edge |
+| Offset over the hold interval after a 5 to 70 mV load step 0.5 us before corr1 opens (`hold_load_step`) | +-50 uV | -18806 uV | tt vin=0.005 vstep=0.065 | not met, pending | hold |
+| Offset after a 5 to 70 mV edge ramped over 10 us from 0.1 us before busy rises, blank high until 3 us after it (`load_edge_ramp`) | +-50 uV | 4.417 uV | ff_hot blank=1 ramp=1e-05 vin=0.005 | met | load_edge |
 | Correct steps skipped by blank over the ramped edge (`load_edge_ramp_skips`) | 1 | 1 | tt blank=1 ramp=1e-05 vin=0.005 | met | load_edge |
-| Offset after a 5 to 70 mV step 0.1 us before busy rises, blank high until 3 us after it (`load_edge_step`) | +-50 uV | 4.394 uV | ff_hot blank=1 ramp=1e-09 vin=0.005 | met | load_edge |
-| Offset after a 70 to 5 mV edge ramped over 10 us from 0.1 us before busy rises, blank high until 3 us after it (`load_edge_fall`) | +-50 uV | -3.328 uV | ff_hot blank=1 ramp=1e-05 vin=0.07 vstep=-0.065 | met | load_edge |
+| Offset after a 5 to 70 mV step 0.1 us before busy rises, blank high until 3 us after it (`load_edge_step`) | +-50 uV | 4.416 uV | ff_hot blank=1 ramp=1e-09 vin=0.005 | met | load_edge |
+| Offset after a 70 to 5 mV edge ramped over 10 us from 0.1 us before busy rises, blank high until 3 us after it (`load_edge_fall`) | +-50 uV | -3.29 uV | ff_hot blank=1 ramp=1e-05 vin=0.07 vstep=-0.065 | met | load_edge |
 | Correct steps skipped by blank over the falling edge (`load_edge_fall_skips`) | 1 | 1 | tt blank=1 ramp=1e-05 vin=0.07 vstep=-0.065 | met | load_edge |
-| Offset over the next frame's hold interval after a 5 to 70 mV step 0.5 us before corr1 opens, blank low (`hold_load_step_recovery`) | +-50 uV | -43.03 uV | ss_cold anchor=1 blank=0 count=23.5 intervals=1 ramp=1e-09 rest=0 skip=1 vin=0.005 | met | load_edge |
+| Offset over the next frame's hold interval after a 5 to 70 mV step 0.5 us before corr1 opens, blank low (`hold_load_step_recovery`) | +-50 uV | -1.227 uV | ss_cold anchor=1 blank=0 count=23.5 intervals=1 ramp=1e-09 rest=0 skip=1 vin=0.005 | met | load_edge |
 | Offset after the ramped edge of load_edge_ramp with blank low, so that it runs through a correct step (`load_edge_ramp_unannounced`) | +-50 uV | -1281 uV | ss_cold blank=0 ramp=1e-05 vin=0.005 | not met, pending | load_edge |
 | Correct steps skipped over the ramped edge with blank low (`load_edge_unannounced_corrects`) | 0 | 0 | tt blank=0 ramp=1e-05 vin=0.005 | met | load_edge |
-| Offset over the last frame of blank held for 320 us from count 13.5, flat shunt at 5 mV (`blank_held_offset`) | +-50 uV | 0.5058 uV | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Offset over the last frame of blank held for 320 us from count 13.5, flat shunt at 5 mV (`blank_held_offset`) | +-50 uV | 0.5556 uV | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
 | Least value of stale from 66 clocks after the last correction until blank falls, blank held for 320 us (`blank_held_stale`) | 1 | 1 | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
 | Time from blank falling after 320 us to corr1 closing in the restarted frame, which must have nulled OP2 first (`blank_held_restart`) | 22 to 32 us | 23 us | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
 | Greatest value of stale over the hold interval after the restarted frame's correct step (`blank_held_fresh`) | 0 | 0 | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
-| Offset over the hold interval after the restarted frame's correct step, blank held for 320 us (`blank_held_recovery`) | +-50 uV | 0.6091 uV | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Offset over the hold interval after the restarted frame's correct step, blank held for 320 us (`blank_held_recovery`) | +-50 uV | 0.5628 uV | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
 | Frames abandoned while blank is held for 320 us, which waits in one frame (`blank_held_skips`) | 1 | 1 | ff_hot blank=1 count=13.5 intervals=1 ramp=0.000317 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
-| Offset over the hold interval after the restart, blank high for 3 us from 0.1 us before count 17, flat shunt (`blank_late_recovery`) | +-50 uV | 0.609 uV | ff_hot blank=1 count=16.9 intervals=1 ramp=1e-09 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
+| Offset over the hold interval after the restart, blank high for 3 us from 0.1 us before count 17, flat shunt (`blank_late_recovery`) | +-50 uV | 0.5628 uV | ff_hot blank=1 count=16.9 intervals=1 ramp=1e-09 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
 | Frames abandoned by blank rising 0.1 us before count 17, which the last edge of the window sees (`blank_late_skips`) | 1 | 1 | ff_hot blank=1 count=16.9 intervals=1 ramp=1e-09 rest=0 settle=3e-06 vin=0.005 vstep=0 | met | load_edge |
-| Model minus transistors on the edge of edge_after_correct, where OP1's finite gain sets the residual (`model_edge`) | +-3 uV | 0.8834 uV | ss_cold | met | model |
-| Model: OP2 finite-gain residual with OP1 and OP2 offsets 9 mV apart, against its 8 uV share of the residual budget (`model_finite_gain`) | +-8 uV | -4.376 uV | tt cases=0 | met | model |
+| Model minus transistors on the edge of edge_after_correct, where OP1's finite gain sets the residual (`model_edge`) | +-3 uV | 0.4198 uV | ss_cold | met | model |
+| Model: OP2 finite-gain residual with OP1 and OP2 offsets 9 mV apart, against its 8 uV share of the residual budget (`model_finite_gain`) | +-8 uV | -4.384 uV | tt cases=0 | met | model |
 
 The same run printed the figures below, which no row bounds.
 
 | Figure | Values | Bench |
 |---|---|---|
 | Closed-loop gain at 10 Hz (`gain_10hz`) | 19.9983 to 19.9996 at tt, 19.9987 to 19.9995 at ss_cold, 19.9931 to 19.9988 at ff_hot | ac |
-| Supply current, mean over one frame (`idd_ua`) | 68.39 to 75.55 uA at tt, 43.85 to 50.38 uA at ss_cold, 113.8 to 122.2 uA at ff_hot | system |
-| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 6.12 to 77.36 mV at tt, 9.463 to 72.67 mV at ss_cold, 4.536 to 86.68 mV at ff_hot | system |
-| `ready` rises at, with `rst_n` released at 2 us (`ready_us`) | 100.5 us at tt, 100.5 us at ss_cold, 100.5 us at ff_hot | system |
+| Supply current, mean over one frame (`idd_ua`) | 69.52 to 76.7 uA at tt, 44.83 to 51.38 uA at ss_cold, 115.3 to 123.8 uA at ff_hot | system |
+| Output glitch in the correct step of the fourth frame (`glitch_mv`) | 4.053 to 72.52 mV at tt, 9.054 to 71.57 mV at ss_cold, 5.747 to 64.85 mV at ff_hot | system |
+| `ready` rises at, with `rst_n` released at 20 us (`ready_us`) | 118.5 us at tt, 118.5 us at ss_cold, 118.5 us at ff_hot | system |
 | Bias current of the OP1 sink (`ib1_ua`) | 2 uA at tt, 1.34 uA at ss_cold, 3.18 uA at ff_hot | startup |
 | Bias current of the OP2 sink (`ib2_ua`) | 2 uA at tt, 1.34 uA at ss_cold, 3.18 uA at ff_hot | startup |
 | vref (`vref_v`) | 0.397 V at tt, 0.375 V at ss_cold, 0.419 V at ff_hot | startup |
@@ -226,11 +228,11 @@ bench is the hold bench, with the core as drawn and extracted and the other
 blocks from their netlists.
 
 <!-- results az_core begin -->
-Written by `tools/results.py` from the report of `signoff run signoff/az_core.toml` on the files of commit `ce6529065d8e` (verdict PASS).
+Written by `tools/results.py` from the report of `signoff run signoff/az_core.toml` on the files of commit `0031aa8b793a` (verdict PASS).
 
 | Row | Limit | Worst | Where | Status | Bench |
 |---|---|---|---|---|---|
-| Input offset after one correct-and-hold frame of the drawn core, 3 sigma (`core_offset`) | +-50 uV | -9.438 uV | ss_cold vin=0.005, 3sigma of 10 samples | met | hold |
+| Input offset after one correct-and-hold frame of the drawn core, 3 sigma (`core_offset`) | +-50 uV | -6.664 uV | ff_hot vin=0.005, 3sigma of 10 samples | met | hold |
 <!-- results az_core end -->
 
 Acquisition from power-up is judged by `signoff run signoff/acquire.toml` on
@@ -240,18 +242,33 @@ ff_hot and at ss and ff with 1.7 V and 125 C and typical poly and MIM
 shunt is 5 mV, and OP1 starts 3.5, 5, 7 or 9 mV off with its input error
 negative, or 9 mV off the other way. The offset over the hold intervals after
 the third and fourth correct steps must stay within +-50 uV, and its drift
-across each of them within +-20 uV at ff, 125 C, 1.7 V.
+across each of them within +-20 uV at ff, 125 C, 1.7 V. A start 9 mV off the
+other way puts `out` at ground, so its error before the first correct step
+reads the 5 mV shunt.
+
+<!-- results acquire begin -->
+Written by `tools/results.py` from the report of `signoff run signoff/acquire.toml` on the files of commit `0031aa8b793a` (verdict PASS).
+
+| Row | Limit | Worst | Where | Status | Bench |
+|---|---|---|---|---|---|
+| Offset over the hold intervals after the third and fourth correct steps from power-up, OP1 started at vos1, 5 mV shunt (`acquire_5mv`) | +-50 uV | -17.68 uV | ff_hot_lowv_rctyp vin=0.005 vos1=0.009 | met | system |
+| Offset drift across each of those hold intervals, ff, 125 C, 1.7 V (`acquire_drift_hot_lowv`) | +-20 uV | -0.6928 uV | ff_hot_lowv_rctyp vin=0.005 vos1=0.009 | met | system |
+
+The same run printed the figures below, which no row bounds.
+
+| Figure | Values | Bench |
+|---|---|---|
+| Offset before the first correct step, OP1's start (`offset_before_uv`) | -8999 to 4910 uV at tt, -9000 to 4964 uV at ss_cold, -8973 to 4812 uV at ff_hot, -8995 to 4799 uV at ss_hot_lowv_rctyp, -8979 to 4830 uV at ff_hot_lowv_rctyp | system |
+<!-- results acquire end -->
 
 The block benches were also run once at six crossings of the specification's
 ranges on the schematic (`make crossings`, `doc/crossings.rst`). Every row is
-met there except in three cases. The load step 0.5 us before corr1 opens leaves
+met there except in two cases. The load step 0.5 us before corr1 opens leaves
 -13.8 to -23.6 mV at every crossing, as at the corners. OP1's gain at 0.1 V out
-is 96.2 dB at ff, 125 C, 1.7 V. The crossing fs leaves -4700 uV with OP1 and OP2
-offsets 9 mV apart (-7246 uV at 1.7 V), because the correct loop is caught at
-the low rail. The thinnest margins among the rows met are 59.6 deg in the signal
-loop at ss, -40 C, 1.7 V with poly and MIM low, 33.3 uV with a 9 mV threshold
-shift on OP2 at ff, 125 C, 1.7 V, and 100.04 dB of OP1 gain at 0.1 V out at ss,
-125 C, 1.7 V.
+is 96.2 dB at ff, 125 C, 1.7 V. The thinnest margins among the rows met are
+59.5 deg in the signal loop at ss, -40 C, 1.7 V with poly and MIM low, 33.1 uV
+with a 9 mV threshold shift on OP2 at ff, 125 C, 1.7 V, and 100.04 dB of OP1
+gain at 0.1 V out at ss, 125 C, 1.7 V.
 
 A whole CI run in a fresh clone took 1500 s on 8 cores, with an empty HOME. What is not met or
 not built yet is listed in `signoff/pending`, which CI prints.
@@ -289,8 +306,9 @@ at one corner runs with `make typical BENCH=hold` (also `slow`, `fast` and
 sequencer's bench, reset test and flow alone. `make crossings` runs each block's shortest bench at six crossings
 of the specification's ranges on the schematic, outside CI, and writes
 `doc/crossings.rst`. After whole runs, `make results` writes the results tables
-of section 2 and `doc/results_stayzero.rst` and `doc/results_az_core.rst` from
-`build/signoff/stayzero/report.json` and `build/signoff/az_core/report.json`.
+of section 2 and `doc/results_stayzero.rst`, `doc/results_az_core.rst` and
+`doc/results_acquire.rst` from the `report.json` of each configuration under
+`build/signoff/`.
 
 ## 4 Verification
 
@@ -310,7 +328,7 @@ below.
 | `loop_null1` | stayzero_blocks and bias in the correct OP1 step, loop broken at `adjin`, shunt at `vin` (5 mV unless set) | `pm_deg`, `ugf_khz`, `dc_loop_sign`, `out_v` |
 | `loop_vref` | bias with its vref buffer broken at its output, loaded by stayzero_blocks, either hold closed | `pm_deg`, `ugf_khz`, `dc_loop_sign` |
 | `noise` | as ac, `.noise` | `vn_10k_nv` |
-| `system` | stayzero_blocks and bias with the sequencer in d_cosim, from a 10 us supply ramp with every node at zero and both holds discharged, `rst_n` released at 12 us, OP1's start offset from a series source at `op1_inp` (`vos1`), five correct steps | `offset_before_uv`, `offset_after_uv`, `acquired_uv`, `acquired_drift_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
+| `system` | stayzero_blocks and bias with the sequencer in d_cosim, from a 10 us supply ramp with every node at zero and both holds discharged, `rst_n` released at 20 us, OP1's start offset from a series source at `op1_inp` (`vos1`), five correct steps | `offset_before_uv`, `offset_after_uv`, `acquired_uv`, `acquired_drift_uv`, `idd_ua`, `glitch_mv`, `ready_us` |
 | `startup` | bias from a 10 us supply ramp, every node at zero, loaded by stayzero_blocks and 10 pF, both holds open as in reset and OP2's inputs shorted | `settle_us`, `ib1_ua`, `ib2_ua`, `vref_v` |
 | `load_edge` | stayzero with the sequencer in d_cosim from a 10 us supply ramp with every node at zero, a 5 to 70 mV or 70 to 5 mV load edge in the fourth frame (ramped or stepped), or `blank` alone over a flat shunt for up to ten frames, `blank` from the bench as the load driver would drive it | `offset_uv`, `corr1_skipped`, `edge_us`, `restart_us`, `stale_after`, `stale_held`, `held_offset_uv` |
 | `model` (command) | `model/bench.py`: block benches of az_core, op2, hold, insw, fbnet and bias at the corner, the Python model, and nine transistor hold cases | `agreement_uv`, `cases_compared`, `model_edge_uv`, `model_*` (model figures) |
@@ -326,7 +344,7 @@ nodes no DC path. Offset is V(inp) - V(inn) of OP1, averaged over each clock
 period of the hold interval, and the worst period is reported with its sign.
 Every window is taken from the simulated edges of corr1 (and of busy for the
 load edges), never from fixed times, because the reset synchroniser moves the
-first counting edge to 14.5 us in the benches and a withheld frame moves every
+first counting edge to 22.5 us in the benches and a withheld frame moves every
 later frame. For the same reason `load_edge` runs until corr1 closes after the
 last opening that its windows need, counting the openings in the run. The frame
 timing is given once for the code, in
