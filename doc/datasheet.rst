@@ -691,9 +691,9 @@ layout is shown below.
 9 Not met
 =========
 
-The rows and the project's own item that are not met are given in the table
-below, from ``signoff/pending``. Every other row of the specification and of
-the project is met in runs A and B.
+The rows and the project's own items that are not met or not built are given
+in the table below, from ``signoff/pending``. Every other row of the
+specification and of the project is met in runs A, B and C.
 
 .. list-table::
    :header-rows: 1
@@ -726,6 +726,12 @@ the project is met in runs A and B.
      - An expected miss. The ramp runs through the correct step, which stores
        OP1's lag for one hold interval. Only the ping-pong variant, which is not
        built, removes it.
+   * - Recovery in one frame after ``ready`` from OP1's hold at either end of
+       OP2's output swing (``recovery_after_ready``)
+     - not built, beyond ``hold_load_step_recovery`` (-1.23 uV at ss_cold,
+       run A)
+     - No bench yet leaves OP1's hold at each end of OP2's swing after
+       ``ready``, at 5 and 70 mV, and judges the next correct step.
    * - Ping-pong variant for fast short-circuit detection
        (``ping_pong_variant``)
      - not built
